@@ -1,0 +1,65 @@
+# ============================================================================
+# Makefile -- build, tests and sign-off of the volgmlp macro
+# ============================================================================
+
+CELLS   := gm_cell cmfb cap_bank cap_bridge range_driver bias agnd_buffer \
+           dac vgp_buffer vgn_buffer out_buffer
+CONFIG  := signoff/volgmlp.toml
+PYTHON  ?= python3
+CORNERS := tt ss_cold ff_hot
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist ladder test signoff check main blocks clean
+
+all: netlist build/ladder.param
+
+# ----------------------------------------------------------------------------
+# Generated views
+# ----------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch cells/%.sym scripts/netlist.tcl
+	tclsh scripts/netlist.tcl build/xschem $*
+
+build/xschem/cmfb.spice: cells/gm_cell.sym
+
+# The committed netlist/ladder.param must equal this one ([[rebuilt]]).
+build/ladder.param: design/ladder.dat scripts/ladder.tcl
+	mkdir -p build
+	tclsh scripts/ladder.tcl design/ladder.dat $@
+
+ladder: design/ladder.dat scripts/ladder.tcl
+	tclsh scripts/ladder.tcl design/ladder.dat netlist/ladder.param
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# ----------------------------------------------------------------------------
+# Typical-corner runs of the main function
+# ----------------------------------------------------------------------------
+main: all
+	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) reject --corner tt
+
+# ----------------------------------------------------------------------------
+# Block benches at the three corners, outside sign-off
+# ----------------------------------------------------------------------------
+blocks: all
+	for corner in $(CORNERS); do \
+	  for bench in gm_cell banks cmfb_match dac_step outbuf_check agnd_check vg_check; do \
+	    signoff sim signoff/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

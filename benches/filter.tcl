@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# filter.tcl -- trim search, then the final sweep or transient
+# ============================================================================
+#
+# Usage: tclsh benches/filter.tcl trim|thd|reject
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts trim.tcl]
+
+proc fail {message} {
+    puts stderr "filter.tcl: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Run environment
+# ----------------------------------------------------------------------------
+set mode [lindex $argv 0]
+if {$mode ni {trim thd reject}} {
+    fail "usage: tclsh benches/filter.tcl trim|thd|reject"
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_RANGE} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set range [expr {int(round($env(SIGNOFF_RANGE)))}]
+if {$range ni {0 1}} { fail "range $env(SIGNOFF_RANGE) is neither 0 nor 1" }
+set fnominal [expr {$range == 0 ? 1.0e6 : 250.0e3}]
+set workdir  $env(SIGNOFF_DIR)
+
+# ----------------------------------------------------------------------------
+# Deck writing and running
+# ----------------------------------------------------------------------------
+proc deck_head {title params} {
+    global env root
+    set text "* $title\n"
+    append text ".include $env(SIGNOFF_HEADER)\n"
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    foreach file {netlist/ladder.param netlist/volgmlp_core.spice
+                  netlist/volgmlp.spice benches/fixture.spice} {
+        append text ".include [file join $root $file]\n"
+    }
+    dict for {name value} $params {
+        append text ".param $name = $value\n"
+    }
+    return $text
+}
+
+proc run_deck {name text} {
+    global workdir
+    set deck [file join $workdir $name.sp]
+    set log  [file join $workdir $name.log]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $name ($message); see $log"
+    }
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:|ERROR|failed|Timestep too small).*$} $output line]} {
+        fail "ngspice reported '$line' in $name; see $log"
+    }
+    return $output
+}
+
+# One AC sweep at a code, returned as {freqs gains_db}
+proc sweep {code} {
+    global range fnominal workdir
+    set data [file join $workdir ac_code$code.txt]
+    file delete -force $data
+    set text [deck_head "volgmlp AC sweep, code $code" \
+        [dict create code $code range $range ac_in 1]]
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "ac dec 60 [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
+    append text "wrdata $data vdb(outp,outn)\n"
+    append text ".endc\n.end\n"
+    run_deck ac_code$code $text
+    return [trim::read_sweep $data]
+}
+
+proc cutoff {code} {
+    global fnominal
+    lassign [sweep $code] freqs gains
+    return [dict get [trim::measure $freqs $gains $fnominal] fc]
+}
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+set found [trim::search cutoff $fnominal 0 63]
+set code  [dict get $found code]
+puts "code = $code"
+if {[dict exists $found clipped] && [dict get $found clipped]} {
+    puts "note: the nominal cutoff lies outside the trim range; code $code is an end code"
+}
+
+# ----------------------------------------------------------------------------
+# Final figures
+# ----------------------------------------------------------------------------
+switch -- $mode {
+    trim {
+        lassign [sweep $code] freqs gains
+        set figures [trim::measure $freqs $gains $fnominal]
+        foreach name {fc_err_pct ripple_db atten_db} {
+            puts [format "%s = %.4f" $name [dict get $figures $name]]
+        }
+    }
+    thd {
+        # 0.4 Vpp differential at the output: 0.2 V peak of differential input
+        set tone [expr {$fnominal / 5.0}]
+        set period [expr {1.0 / $tone}]
+        set text [deck_head "volgmlp THD, code $code" [dict create \
+            code $code range $range tone1_amp 0.2 tone1_freq $tone]]
+        append text ".control\n"
+        append text "set num_threads=1\n"
+        append text "tran [expr {$period / 400.0}] [expr {12.0 * $period}] 0 [expr {$period / 400.0}]\n"
+        append text "fourier $tone v(outp,outn)\n"
+        append text "let spectrum = fourier11\n"
+        append text "let harmonics = sqrt(spectrum\[1\]\[2\]^2 + spectrum\[1\]\[3\]^2 + spectrum\[1\]\[4\]^2 + spectrum\[1\]\[5\]^2 + spectrum\[1\]\[6\]^2 + spectrum\[1\]\[7\]^2 + spectrum\[1\]\[8\]^2 + spectrum\[1\]\[9\]^2)\n"
+        append text "let thd_dbc = 20*log10(harmonics / spectrum\[1\]\[1\])\n"
+        append text "let out_vpp = 2*spectrum\[1\]\[1\]\n"
+        append text "print thd_dbc out_vpp\n"
+        append text ".endc\n.end\n"
+        set output [run_deck thd_code$code $text]
+        foreach name {thd_dbc out_vpp} {
+            if {![regexp -line "^$name = (\\S+)" $output -> value]} {
+                fail "no $name in the THD run"
+            }
+            puts [format "%s = %.4f" $name $value]
+        }
+    }
+    reject {
+        # The ripple tone at 2 fc is the 10th harmonic of the fc/5 signal tone
+        set tone [expr {$fnominal / 5.0}]
+        set period [expr {1.0 / $tone}]
+        set text [deck_head "volgmlp rejection, code $code" [dict create \
+            code $code range $range tone1_amp 0.1 tone1_freq $tone \
+            tone2_amp 0.1 tone2_freq [expr {10.0 * $tone}]]]
+        append text ".control\n"
+        append text "set num_threads=1\n"
+        append text "set nfreqs=11\n"
+        append text "tran [expr {$period / 1000.0}] [expr {12.0 * $period}] 0 [expr {$period / 1000.0}]\n"
+        append text "fourier $tone v(outp,outn)\n"
+        append text "let spectrum = fourier11\n"
+        append text "let rejection_db = 20*log10(spectrum\[1\]\[1\] / spectrum\[1\]\[10\])\n"
+        append text "print rejection_db\n"
+        append text ".endc\n.end\n"
+        set output [run_deck reject_code$code $text]
+        if {![regexp -line {^rejection_db = (\S+)} $output -> value]} {
+            fail "no rejection_db in the rejection run"
+        }
+        puts [format "rejection_db = %.4f" $value]
+    }
+}

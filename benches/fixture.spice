@@ -1,0 +1,56 @@
+* ============================================================================
+* fixture.spice -- bench around the volgmlp macro
+* ============================================================================
+*
+* The sense front end is modelled as a source that follows the macro's
+* AGND, with 1 kohm in each leg. The source is the bench's own, so the
+* ideal controlled sources here stand outside the macro.
+
+* ----------------------------------------------------------------------------
+* Stimulus defaults
+* ----------------------------------------------------------------------------
+.param code       = 18
+.param range      = 0
+.param ac_in      = 0
+.param tone1_amp  = 0
+.param tone1_freq = 200k
+.param tone2_amp  = 0
+.param tone2_freq = 2meg
+.param ibias      = 10u
+.param rsource    = 1k
+.param ramp_time  = 0
+
+* ----------------------------------------------------------------------------
+* Supply, bias current and static pins
+* ----------------------------------------------------------------------------
+vsupply     supply  0      pwl(0 {vdd*(ramp_time == 0)} {max(ramp_time, 1n)} {vdd})
+vmeter      supply  vdd    0
+ibias_src   supply  ibias  {ibias}
+vrange      range   0      {range*vdd}
+vtrim5      trim5   0      {vdd*(floor(code/32) - 2*floor(code/64))}
+vtrim4      trim4   0      {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim3      trim3   0      {vdd*(floor(code/8)  - 2*floor(code/16))}
+vtrim2      trim2   0      {vdd*(floor(code/4)  - 2*floor(code/8))}
+vtrim1      trim1   0      {vdd*(floor(code/2)  - 2*floor(code/4))}
+vtrim0      trim0   0      {vdd*(code - 2*floor(code/2))}
+
+* ----------------------------------------------------------------------------
+* Differential input about AGND
+* ----------------------------------------------------------------------------
+vtone1      sig1    0      dc 0 ac {ac_in} sin(0 {tone1_amp} {tone1_freq})
+vtone2      sig     sig1   dc 0 sin(0 {tone2_amp} {tone2_freq})
+esrc_p      srcp    0      vol='v(agnd) + 0.5*v(sig)'
+esrc_n      srcn    0      vol='v(agnd) - 0.5*v(sig)'
+rsrc_p      srcp    inp    {rsource}
+rsrc_n      srcn    inn    {rsource}
+
+* ----------------------------------------------------------------------------
+* Macro and its loads
+* ----------------------------------------------------------------------------
+xdut        inp inn outp outn agnd ibias range
++           trim5 trim4 trim3 trim2 trim1 trim0 vdd 0   volgmlp
+rload_p     outp    loadp  500
+cload_p     loadp   0      5p
+rload_n     outn    loadn  500
+cload_n     loadn   0      5p
+cagnd_pin   agnd    0      10p

@@ -1,0 +1,37 @@
+=============================
+volgmlp design failures
+=============================
+
+Each failure met while the first circuits were designed is noted here with
+its cause and its fix. Figures name the bench and corner that made them.
+
+1 Element phase lag
+===================
+
+Without a capacitor on the composites' source nodes, the gm_cell lagged by
+9.5 mrad at 1 MHz (scratch AC run at tt). The pMOS gate-source capacitance
+couples the input into the source node, and the node has too little
+capacitance of its own to cancel it, so the pole of the source node is not
+matched by its zero. A lag of that size enhances the Q of every gyrator
+loop. A 6.5 um square MIM capacitor (CBAL) now loads each source node, and
+the gm_cell bench reads -0.7 mrad at tt.
+
+2 Placed L2 capacitor below 2.0 pF
+==================================
+
+With g0 = 18.2 uS the I2 node holds 2.34 pF in the 1 MHz range. Once the
+element input capacitance (0.11 pF, read from an AC run at tt) and the
+common-mode feedback (0.24 pF per node) were counted, only 1.87 pF was left
+to place, below the 2.0 pF that the integrator capacitor must keep.
+scripts/ladder.tcl refuses such data. g0 was raised to 20 uS, which scales
+every capacitor by 1.1 and leaves 2.04 pF to place. The gm_cell widths
+follow from the script (5.7 um and 18.5 um at L = 3 um).
+
+3 Bridge switch pole at ss_cold
+===============================
+
+The first cap_bridge gates (2.5 um per pF of switched capacitance) put the
+pole of the two series gates at 44.5 MHz at ss_cold (banks bench), below
+the 75 MHz that the 250 kHz range needs. Both gates sit near AGND, where
+neither device is strongly on. The width was doubled to 5 um per pF, and
+the banks bench reads 86 MHz at ss_cold.

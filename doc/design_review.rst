@@ -1,0 +1,115 @@
+=========================
+volgmlp design review
+=========================
+
+1 Result
+========
+
+The plan was reviewed before any circuit was designed. Each finding below
+changed the plan or the first circuits. The table gives the failing case,
+its severity, the fix, and the test or run that covers it. A run named
+here is listed in section 2 with its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR0
+     - tt, 3.3 V, 27 C: with the nMOS bodies on the grounded substrate the
+       four thresholds of a gm_cell need about 3.5 V of the 3.3 V supply.
+     - high
+     - nMOS in isolated p-wells, each well and the pMOS well tied to the
+       composite's source.
+     - gm_cell bench (vg_needed, headroom_mv) at every corner.
+   * - DR1
+     - RANGE = 1 with range switches at a 50 fc pole: each bank becomes
+       lossy, the last passband peak falls below -1 dB and the measured fc
+       jumps to 0.76 fc.
+     - high
+     - Bottom-plate nMOS switches to VSS, switch pole at least 300 fc of the
+       250 kHz range at ss_cold.
+     - banks bench (bank_pole_mhz, bridge_pole_mhz); rows cutoff and
+       attenuation at range 1.
+   * - DR2
+     - 0.4 Vpp differential at fc/5 with 0.15 V of overdrive: the twelve
+       elements' third harmonics add in phase to about -37 dBc.
+     - high
+     - Element HD3 of -53 dBc or better at 0.13 V peak, 0.25 V of overdrive
+       at tt, input common mode within 20 mV of AGND.
+     - gm_cell bench (hd3_dbc); row thd at every corner.
+   * - DR3
+     - A 6-bit string spanning the whole VG range gives 6 to 9% of gm per
+       code and has no compliance at 3.0 V.
+     - high
+     - Replica composite in each VG buffer's feedback, string floating on
+       AGND spanning only the overdrive with geometric taps.
+     - dac_step bench; row cutoff at every corner, both ranges.
+   * - DR4
+     - Supply ramp with every node at VSS, or the input common mode 0.3 V
+       off AGND: the common-mode gyrator loops are positive feedback and
+       overcome a 10 uA class-A CMFB.
+     - high
+     - Class-AB common-mode feedback whose current grows with the error
+       (section 3).
+     - startup bench from nodes at VSS and at VDD, both ranges, every
+       corner.
+   * - DR5
+     - RANGE = 0: the composite's inner node gives a phase error that acts
+       as loss or Q enhancement; beyond about 6 mrad the passband droops.
+     - high
+     - Each source node balanced by a MIM capacitor against the pMOS
+       gate-source capacitance.
+     - gm_cell bench (phase_mrad, gm_ro) at every corner.
+   * - DR6
+     - 30-sample offset run: each CMFB's mismatch current reaches the output
+       through 25 kohm.
+     - medium
+     - CMFB built of elements identical to the ladder's, so its mismatch
+       current is that of one element pair.
+     - cmfb_match bench; row offset (30 samples).
+   * - DR7
+     - ss, 3.0 V, -40 C: the VG lines need more than the supply gives.
+     - medium
+     - The slow corner is expected to miss its rows; the minimum supply is
+       measured and published.
+     - rows at ss_cold, listed in signoff/pending with their figures.
+   * - DR8
+     - The banks take 84% of the kit's recommended MIM total per chip.
+     - low
+     - Unit capacitance 2.9 pF, one shared dummy ring per array, MIM area
+       stated in the datasheet.
+     - MIM area of the drawn core (not drawn yet, listed as pending).
+   * - R1
+     - ff, 3.6 V, -40 C: about 0.14 V of composite overdrive puts the
+       elements in moderate inversion, and no locked corner at -40 C works.
+     - high
+     - THD is judged at ff, 3.6 V, -40 C and at tt, 3.3 V, -40 C as rows of
+       the project's own.
+     - rows thd_fast_cold and thd_typical_cold (see signoff/pending).
+   * - R2
+     - The DAC span leaves no room for the spread of its own resistors.
+     - medium
+     - Span widened to 0.11 to 0.56 V (2.6% per code); both end codes to be
+       checked against opposite resistor corners.
+     - dac_step bench at res wcs and bcs (see signoff/pending).
+   * - R3
+     - Firmware holds one code over the supply range, while the trim bench
+       re-trims at each corner's own supply.
+     - medium
+     - A row of the project's own keeps the code found at one supply and
+       sweeps VDD.
+     - row cutoff_supply_held (see signoff/pending).
+
+2 Runs
+======
+
+The runs named above are benches of signoff/volgmlp.toml (whole circuit)
+or of signoff/blocks.toml (block benches, ``make blocks``). Their figures
+and the corners at which they were run are given in the datasheet, each
+with the run that made it. A run still missing is listed in
+signoff/pending.

@@ -1,0 +1,239 @@
+# ============================================================================
+# trim.tcl -- cutoff measurement and trim code search
+# ============================================================================
+
+package require Tcl 8.6
+package provide trim 1.0
+
+namespace eval trim {
+    namespace export read_sweep measure search
+
+    variable min_points 20
+    variable largest    1.7976931348623157e308
+}
+
+# ============================================================================
+# Number checks
+# ============================================================================
+
+proc trim::finite {text} {
+    variable largest
+    if {![string is double -strict $text]} { return 0 }
+    if {[catch {expr {double($text)}} value]} { return 0 }
+    return [expr {abs($value) <= $largest}]
+}
+
+proc trim::check_sweep {caller freqs gains} {
+    if {[llength $freqs] != [llength $gains]} {
+        error "$caller: [llength $freqs] frequencies but [llength $gains] gains"
+    }
+    if {[llength $freqs] < 2} {
+        error "$caller: a sweep needs at least 2 points"
+    }
+    foreach f $freqs g $gains {
+        if {![finite $f] || ![finite $g]} {
+            error "$caller: point ($f, $g) is not a pair of finite numbers"
+        }
+    }
+    if {[lindex $freqs 0] <= 0} {
+        error "$caller: frequencies must be positive"
+    }
+    set previous {}
+    foreach f $freqs {
+        if {$previous ne "" && $f <= $previous} {
+            error "$caller: frequency $f does not rise above $previous"
+        }
+        set previous $f
+    }
+}
+
+# ============================================================================
+# Sweep file
+# ============================================================================
+
+# Reads the "frequency gain_db" rows that ngspice's wrdata writes for one
+# real vector of an AC run, optionally under a wr_vecnames header line.
+proc trim::read_sweep {path} {
+    variable min_points
+    if {![file readable $path]} {
+        error "trim::read_sweep: cannot read $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set freqs {}
+    set gains {}
+    set count 0
+    foreach line $lines {
+        incr count
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $freqs] == 0 && [string equal -nocase [lindex $fields 0] frequency]} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "trim::read_sweep: $path line $count has [llength $fields] fields, expected frequency and gain"
+        }
+        lassign $fields f g
+        if {![finite $f] || ![finite $g]} {
+            error "trim::read_sweep: $path line $count is not numeric: '[string trim $line]'"
+        }
+        if {[llength $freqs] > 0 && $f <= [lindex $freqs end]} {
+            error "trim::read_sweep: $path line $count: frequency $f does not rise above [lindex $freqs end]"
+        }
+        lappend freqs [expr {double($f)}]
+        lappend gains [expr {double($g)}]
+    }
+    if {[llength $freqs] < $min_points} {
+        error "trim::read_sweep: $path holds [llength $freqs] points, fewer than $min_points"
+    }
+    if {[lindex $freqs 0] <= 0} {
+        error "trim::read_sweep: $path starts at a frequency that is not positive"
+    }
+    return [list $freqs $gains]
+}
+
+# ============================================================================
+# Measurement
+# ============================================================================
+
+# Gain at frequency f, linear in log frequency between the sweep's points.
+proc trim::gain_at {freqs gains f} {
+    set last [expr {[llength $freqs] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set f1 [lindex $freqs [expr {$i + 1}]]
+        if {$f <= $f1} { break }
+    }
+    set f0 [lindex $freqs $i]
+    set f1 [lindex $freqs [expr {$i + 1}]]
+    set g0 [lindex $gains $i]
+    set g1 [lindex $gains [expr {$i + 1}]]
+    set t  [expr {log($f / $f0) / log($f1 / $f0)}]
+    return [expr {$g0 + $t * ($g1 - $g0)}]
+}
+
+# Gains of the points strictly inside (low, high) plus the two end gains.
+proc trim::gains_within {freqs gains low high} {
+    set result [list [gain_at $freqs $gains $low] [gain_at $freqs $gains $high]]
+    foreach f $freqs g $gains {
+        if {$f > $low && $f < $high} { lappend result $g }
+    }
+    return $result
+}
+
+proc trim::measure {freqs gains fnominal} {
+    check_sweep trim::measure $freqs $gains
+    if {![finite $fnominal] || $fnominal <= 0} {
+        error "trim::measure: nominal frequency '$fnominal' is not a positive number"
+    }
+
+    # Last -1 dB crossing
+    set dc     [lindex $gains 0]
+    set target [expr {$dc - 1.0}]
+    set fc     {}
+    set last   [expr {[llength $freqs] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set g0 [lindex $gains $i]
+        set g1 [lindex $gains [expr {$i + 1}]]
+        if {$g0 >= $target && $g1 < $target} {
+            set f0 [lindex $freqs $i]
+            set f1 [lindex $freqs [expr {$i + 1}]]
+            set t  [expr {($g0 - $target) / ($g0 - $g1)}]
+            set fc [expr {$f0 * exp($t * log($f1 / $f0))}]
+        }
+    }
+    if {$fc eq ""} {
+        error "trim::measure: the gain never falls 1 dB below its DC value"
+    }
+    if {[lindex $freqs end] < 10.0 * $fc} {
+        error [format "trim::measure: the sweep ends at %g Hz, below 10 fc = %g Hz" \
+            [lindex $freqs end] [expr {10.0 * $fc}]]
+    }
+
+    # Passband and stopband
+    set passband [gains_within $freqs $gains [lindex $freqs 0] [expr {0.9 * $fc}]]
+    set stopband [gains_within $freqs $gains [expr {1.55 * $fc}] [expr {10.0 * $fc}]]
+    set ripple   [expr {[tcl::mathfunc::max {*}$passband] - [tcl::mathfunc::min {*}$passband]}]
+    set atten    [expr {$dc - [tcl::mathfunc::max {*}$stopband]}]
+
+    return [dict create \
+        fc         $fc \
+        fc_err_pct [expr {100.0 * ($fc / $fnominal - 1.0)}] \
+        ripple_db  $ripple \
+        atten_db   $atten \
+        dc_db      $dc]
+}
+
+# ============================================================================
+# Code search
+# ============================================================================
+
+# Runs one evaluation, caches it, and checks that the cutoff rises with
+# the code over every code evaluated so far.
+proc trim::evaluate_code {evaluate code cacheName} {
+    upvar 1 $cacheName cache
+    if {[dict exists $cache $code]} {
+        return [dict get $cache $code]
+    }
+    set fc [{*}$evaluate $code]
+    if {![finite $fc] || $fc <= 0} {
+        error "trim::search: code $code gave the cutoff '$fc', not a positive number"
+    }
+    dict set cache $code [expr {double($fc)}]
+
+    set previous_code {}
+    foreach known [lsort -integer [dict keys $cache]] {
+        set value [dict get $cache $known]
+        if {$previous_code ne "" && $value <= [dict get $cache $previous_code]} {
+            error [format "trim::search: cutoff does not rise with the code: %g Hz at code %d, %g Hz at code %d" \
+                [dict get $cache $previous_code] $previous_code $value $known]
+        }
+        set previous_code $known
+    }
+    return [dict get $cache $code]
+}
+
+proc trim::search {evaluate fnominal lo hi} {
+    if {![string is integer -strict $lo] || ![string is integer -strict $hi] || $lo > $hi} {
+        error "trim::search: code range '$lo'..'$hi' is not an ordered pair of integers"
+    }
+    if {![finite $fnominal] || $fnominal <= 0} {
+        error "trim::search: nominal frequency '$fnominal' is not a positive number"
+    }
+    set cache [dict create]
+
+    # Range ends, both evaluated so that a falling response shows at once
+    set f_lo [evaluate_code $evaluate $lo cache]
+    set f_hi [evaluate_code $evaluate $hi cache]
+    if {$fnominal <= $f_lo} {
+        return [dict create code $lo fc $f_lo evaluations [dict size $cache] \
+            clipped [expr {$fnominal < $f_lo}]]
+    }
+    if {$fnominal > $f_hi} {
+        return [dict create code $hi fc $f_hi evaluations [dict size $cache] clipped 1]
+    }
+
+    # Bisection holding fc(below) < fnominal <= fc(above)
+    set below $lo
+    set above $hi
+    while {$above - $below > 1} {
+        set middle [expr {($below + $above) / 2}]
+        if {[evaluate_code $evaluate $middle cache] < $fnominal} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+
+    # Nearer neighbour, the lower code on a tie
+    set f_below [dict get $cache $below]
+    set f_above [dict get $cache $above]
+    if {$f_above - $fnominal < $fnominal - $f_below} {
+        set code $above
+    } else {
+        set code $below
+    }
+    return [dict create code $code fc [dict get $cache $code] \
+        evaluations [dict size $cache] clipped 0]
+}

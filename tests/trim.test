@@ -1,0 +1,358 @@
+# ============================================================================
+# trim.test -- sweep reading, cutoff measurement and code search
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts trim.tcl]
+set cases [file join $here cases]
+
+# ============================================================================
+# Synthetic responses
+# ============================================================================
+
+# Poles, zeros and gain of scipy.signal.ellip(5, 1, 55, 1, analog=True)
+namespace eval elliptic {
+    variable gain  0.011883730108381708
+    variable zeros {1.58861046 2.38743332}
+    variable poles {
+        {-0.33528836  0.0}
+        {-0.22928684  0.67822562}
+        {-0.22928684 -0.67822562}
+        {-0.06758452  0.99504559}
+        {-0.06758452 -0.99504559}
+    }
+}
+
+proc elliptic_db {w} {
+    set magnitude $elliptic::gain
+    foreach zero $elliptic::zeros {
+        set magnitude [expr {$magnitude * abs($w - $zero) * abs($w + $zero)}]
+    }
+    foreach pole $elliptic::poles {
+        lassign $pole real imaginary
+        set magnitude [expr {$magnitude / hypot($real, $w - $imaginary)}]
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# Log-spaced sweep of the elliptic response with its edge at fc, plus offset
+proc elliptic_sweep {fc offset {fstart 1e3} {fstop 2e7} {points 8001}} {
+    set freqs {}
+    set gains {}
+    set ratio [expr {log($fstop / $fstart) / ($points - 1)}]
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$fstart * exp($i * $ratio)}]
+        lappend freqs $f
+        lappend gains [expr {[elliptic_db [expr {$f / $fc}]] + $offset}]
+    }
+    return [list $freqs $gains]
+}
+
+proc measured {sweep fnominal key digits} {
+    lassign $sweep freqs gains
+    set result [trim::measure $freqs $gains $fnominal]
+    return [format %.${digits}f [dict get $result $key]]
+}
+
+# Hand-made sweeps whose every figure is exact. The -1 dB crossing lies
+# midway in log frequency between 0.99 MHz and 1.01 MHz.
+set crossing [expr {sqrt(0.99e6 * 1.01e6)}]
+
+proc offset_gains {gains offset} {
+    lmap gain $gains { expr {$gain + $offset} }
+}
+
+set plain_freqs {1e3  1e4  1e5  5e5  0.99e6 1.01e6 2e6   5e6   1.2e7}
+set plain_gains {0.0  0.0  0.0  0.0  -0.5   -1.5   -30.0 -40.0 -60.0}
+
+# ============================================================================
+# trim::measure
+# ============================================================================
+
+test measure-1.1 {cutoff of an elliptic response 3% high} -body {
+    measured [elliptic_sweep 1.03e6 0.0] 1e6 fc_err_pct 2
+} -result 3.00
+
+test measure-1.2 {cutoff of an elliptic response 3% low} -body {
+    measured [elliptic_sweep 0.97e6 0.0] 1e6 fc_err_pct 2
+} -result -3.00
+
+test measure-1.3 {cutoff in Hz} -body {
+    lassign [elliptic_sweep 1.03e6 0.0] freqs gains
+    format %.1f [expr {[dict get [trim::measure $freqs $gains 1e6] fc] / 1e3}]
+} -result 1030.0
+
+test measure-1.4 {elliptic ripple up to 0.9 fc} -body {
+    measured [elliptic_sweep 1e6 0.0] 1e6 ripple_db 3
+} -result 1.000
+
+test measure-1.5 {elliptic attenuation from 1.55 fc to 10 fc} -body {
+    measured [elliptic_sweep 1e6 0.0] 1e6 atten_db 2
+} -result 55.00
+
+test measure-1.6 {cutoff is relative to a DC gain of +6 dB} -body {
+    measured [elliptic_sweep 1.03e6 6.0] 1e6 fc_err_pct 2
+} -result 3.00
+
+test measure-1.7 {attenuation is relative to a DC gain of -6 dB} -body {
+    measured [elliptic_sweep 1e6 -6.0] 1e6 atten_db 2
+} -result 55.00
+
+test measure-2.1 {crossing interpolated in log frequency} -body {
+    set result [trim::measure $plain_freqs $plain_gains 1e6]
+    expr {abs([dict get $result fc] / $crossing - 1.0) < 1e-12}
+} -result 1
+
+test measure-2.2 {crossing follows a DC offset of +6 dB} -body {
+    set result [trim::measure $plain_freqs [offset_gains $plain_gains 6.0] 1e6]
+    expr {abs([dict get $result fc] / $crossing - 1.0) < 1e-12}
+} -result 1
+
+test measure-2.3 {crossing follows a DC offset of -6 dB} -body {
+    set result [trim::measure $plain_freqs [offset_gains $plain_gains -6.0] 1e6]
+    expr {abs([dict get $result fc] / $crossing - 1.0) < 1e-12}
+} -result 1
+
+test measure-2.4 {error sign with the nominal below fc} -body {
+    set result [trim::measure $plain_freqs $plain_gains 0.98e6]
+    format %.6f [dict get $result fc_err_pct]
+} -result [format %.6f [expr {100.0 * ($crossing / 0.98e6 - 1.0)}]]
+
+test measure-2.5 {error sign with the nominal above fc} -body {
+    set result [trim::measure $plain_freqs $plain_gains 1.02e6]
+    format %.6f [dict get $result fc_err_pct]
+} -result [format %.6f [expr {100.0 * ($crossing / 1.02e6 - 1.0)}]]
+
+test measure-2.6 {the last crossing, not an earlier dip} -body {
+    set freqs {1e3  1e5  2e5   3e5  5e5  0.99e6 1.01e6 2e6   1.2e7}
+    set gains {0.0  0.0  -1.4  0.2  0.0  -0.5   -1.5   -30.0 -60.0}
+    set result [trim::measure $freqs $gains 1e6]
+    expr {abs([dict get $result fc] / $crossing - 1.0) < 1e-12}
+} -result 1
+
+# The dip and peak of the passband in both orders; the +0.9 dB point at
+# 0.96 MHz lies beyond 0.9 fc and must not count.
+set ripple_freqs {1e3 1e5 3e5 6e5 8.8e5 9.2e5 9.6e5 0.99e6 1.01e6 2e6 1.2e7}
+
+test measure-3.1 {ripple with the dip first} -body {
+    set gains {0.0 0.0 -0.6 0.4 0.0 0.0 0.9 -0.5 -1.5 -60.0 -60.0}
+    format %.6f [dict get [trim::measure $ripple_freqs $gains 1e6] ripple_db]
+} -result 1.000000
+
+test measure-3.2 {ripple with the peak first} -body {
+    set gains {0.0 0.0 0.4 -0.6 0.0 0.0 0.9 -0.5 -1.5 -60.0 -60.0}
+    format %.6f [dict get [trim::measure $ripple_freqs $gains 1e6] ripple_db]
+} -result 1.000000
+
+# Stopband peaks of -50 dB and -45 dB in both orders; the -20 dB point at
+# 1.4 MHz and the -10 dB points above 10 fc lie outside the window.
+set stop_freqs {1e3 5e5 0.99e6 1.01e6 1.4e6 1.5e6 1.6e6 2e6 5e6 9.5e6 1.05e7 1.2e7 2e7}
+
+test measure-4.1 {attenuation with the higher peak last} -body {
+    set gains {0.0 0.0 -0.5 -1.5 -20.0 -70.0 -70.0 -50.0 -45.0 -70.0 -70.0 -10.0 -10.0}
+    format %.6f [dict get [trim::measure $stop_freqs $gains 1e6] atten_db]
+} -result 45.000000
+
+test measure-4.2 {attenuation with the higher peak first} -body {
+    set gains {0.0 0.0 -0.5 -1.5 -20.0 -70.0 -70.0 -45.0 -50.0 -70.0 -70.0 -10.0 -10.0}
+    format %.6f [dict get [trim::measure $stop_freqs $gains 1e6] atten_db]
+} -result 45.000000
+
+test measure-5.1 {sweep that stops short of 10 fc} -body {
+    lassign [elliptic_sweep 1e6 0.0 1e3 9e6] freqs gains
+    trim::measure $freqs $gains 1e6
+} -returnCodes error -match glob -result {*below 10 fc*}
+
+test measure-5.2 {response that never falls 1 dB} -body {
+    trim::measure {1e3 1e4 1e5 1e6 1e7} {0.0 -0.2 -0.5 -0.9 -0.8} 1e5
+} -returnCodes error -match glob -result {*never falls 1 dB*}
+
+test measure-5.3 {NaN gain} -body {
+    trim::measure {1e3 1e4 1e5 1e6 1e7} {0.0 NaN -0.5 -10.0 -20.0} 1e5
+} -returnCodes error -match glob -result {*not a pair of finite numbers*}
+
+test measure-5.4 {unequal list lengths} -body {
+    trim::measure {1e3 1e4 1e5} {0.0 -1.0} 1e4
+} -returnCodes error -match glob -result {*3 frequencies but 2 gains*}
+
+test measure-5.5 {falling frequency} -body {
+    trim::measure {1e3 1e5 1e4 1e6 1e7} {0.0 -0.5 -0.5 -10.0 -20.0} 1e5
+} -returnCodes error -match glob -result {*does not rise*}
+
+# ============================================================================
+# trim::read_sweep
+# ============================================================================
+
+# The RC sweep has its pole at 1 MHz: -1 dB at 1 MHz * sqrt(10^0.1 - 1).
+set rc_x        [expr {sqrt(pow(10.0, 0.1) - 1.0)}]
+set rc_fc       [expr {1e6 * $rc_x}]
+set rc_ripple   [expr {10.0 * log10(1.0 + pow(0.9 * $rc_x, 2))}]
+set rc_atten    [expr {10.0 * log10(1.0 + pow(1.55 * $rc_x, 2))}]
+
+test read-1.1 {ngspice wrdata sweep} -body {
+    lassign [trim::read_sweep [file join $cases sweep_rc.txt]] freqs gains
+    list [llength $freqs] [lindex $freqs 0] [lindex $freqs end] [llength $gains]
+} -result {501 1000.0 100000000.0 501}
+
+test read-1.2 {wrdata sweep under a vector name header} -body {
+    set plain [trim::read_sweep [file join $cases sweep_rc.txt]]
+    set named [trim::read_sweep [file join $cases sweep_rc_named.txt]]
+    expr {$plain eq $named}
+} -result 1
+
+test read-1.3 {RC cutoff from the ngspice sweep} -body {
+    lassign [trim::read_sweep [file join $cases sweep_rc.txt]] freqs gains
+    set result [trim::measure $freqs $gains $rc_fc]
+    expr {abs([dict get $result fc_err_pct]) < 0.01}
+} -result 1
+
+test read-1.4 {RC ripple and attenuation from the ngspice sweep} -body {
+    lassign [trim::read_sweep [file join $cases sweep_rc.txt]] freqs gains
+    set result [trim::measure $freqs $gains 1e6]
+    list [format %.3f [dict get $result ripple_db]] [format %.3f [dict get $result atten_db]]
+} -result [list [format %.3f $rc_ripple] [format %.3f $rc_atten]]
+
+test read-2.1 {missing file} -body {
+    trim::read_sweep [file join $cases sweep_absent.txt]
+} -returnCodes error -match glob -result {*cannot read*sweep_absent.txt}
+
+test read-2.2 {fewer than 20 points} -body {
+    trim::read_sweep [file join $cases sweep_short.txt]
+} -returnCodes error -match glob -result {*19 points, fewer than 20}
+
+test read-2.3 {garbled field} -body {
+    trim::read_sweep [file join $cases sweep_garbled.txt]
+} -returnCodes error -match glob -result {*line 10 is not numeric*}
+
+test read-2.4 {NaN field} -body {
+    trim::read_sweep [file join $cases sweep_nan.txt]
+} -returnCodes error -match glob -result {*line 8 is not numeric*}
+
+test read-2.5 {frequencies out of order} -body {
+    trim::read_sweep [file join $cases sweep_unsorted.txt]
+} -returnCodes error -match glob -result {*line 13: frequency * does not rise*}
+
+test read-2.6 {repeated frequency} -body {
+    trim::read_sweep [file join $cases sweep_repeated.txt]
+} -returnCodes error -match glob -result {*line 13: frequency * does not rise*}
+
+test read-2.7 {complex vector written as three columns} -body {
+    trim::read_sweep [file join $cases sweep_complex.txt]
+} -returnCodes error -match glob -result {*line 1 has 3 fields*}
+
+# ============================================================================
+# trim::search
+# ============================================================================
+
+# Cutoff f0 * step^code, like the geometric taps of the DAC
+proc geometric {f0 step code} {
+    expr {$f0 * pow($step, $code)}
+}
+
+proc linear {f0 slope code} {
+    expr {$f0 + $slope * $code}
+}
+
+proc counted {prefix code} {
+    lappend ::calls $code
+    {*}$prefix $code
+}
+
+proc glitch {bad value prefix code} {
+    if {$code == $bad} { return $value }
+    {*}$prefix $code
+}
+
+proc nearest_code {prefix fnominal lo hi} {
+    set best $lo
+    for {set code $lo} {$code <= $hi} {incr code} {
+        set error [expr {abs([{*}$prefix $code] - $fnominal)}]
+        if {$error < abs([{*}$prefix $best] - $fnominal)} { set best $code }
+    }
+    return $best
+}
+
+set dac {geometric 0.8e6 1.03}
+
+test search-1.1 {upper neighbour nearer} -body {
+    dict get [trim::search $dac 1e6 0 63] code
+} -result 8
+
+test search-1.2 {lower neighbour nearer} -body {
+    dict get [trim::search $dac 0.99e6 0 63] code
+} -result 7
+
+test search-1.3 {the nearest code over a range of nominals} -body {
+    set misses {}
+    foreach fnominal {0.81e6 0.95e6 1.0e6 1.2e6 2.0e6 3.3e6 5.0e6} {
+        set found [dict get [trim::search $dac $fnominal 0 63] code]
+        set best  [nearest_code $dac $fnominal 0 63]
+        if {$found != $best} { lappend misses "$fnominal: $found not $best" }
+    }
+    set misses
+} -result {}
+
+test search-1.4 {the cutoff of the chosen code} -body {
+    set result [trim::search $dac 1e6 0 63]
+    expr {[dict get $result fc] == [geometric 0.8e6 1.03 8]}
+} -result 1
+
+test search-1.5 {lower code on an exact tie} -body {
+    dict get [trim::search {linear 1e6 1e4} 1.075e6 0 63] code
+} -result 7
+
+test search-1.6 {evaluations counted once per code} -body {
+    set ::calls {}
+    set result [trim::search [list counted $dac] 1e6 0 63]
+    list [dict get $result evaluations] [llength $::calls] \
+        [llength [lsort -unique $::calls]] [expr {[llength $::calls] <= 8}]
+} -result {8 8 8 1}
+
+test search-1.7 {range of one code} -body {
+    set result [trim::search $dac 1e6 5 5]
+    list [dict get $result code] [dict get $result clipped]
+} -result {5 1}
+
+test search-2.1 {nominal below the range} -body {
+    set result [trim::search $dac 0.5e6 0 63]
+    list [dict get $result code] [dict get $result clipped]
+} -result {0 1}
+
+test search-2.2 {nominal above the range} -body {
+    set result [trim::search $dac 10e6 0 63]
+    list [dict get $result code] [dict get $result clipped]
+} -result {63 1}
+
+test search-2.3 {nominal exactly at the lowest code} -body {
+    set result [trim::search $dac 0.8e6 0 63]
+    list [dict get $result code] [dict get $result clipped]
+} -result {0 0}
+
+test search-2.4 {nominal inside the range} -body {
+    dict get [trim::search $dac 1e6 0 63] clipped
+} -result 0
+
+test search-3.1 {cutoff falling with the code} -body {
+    trim::search {geometric 5e6 0.97} 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*}
+
+test search-3.2 {glitch at the first midpoint} -body {
+    trim::search [list glitch 31 10e6 $dac] 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*code 31*}
+
+test search-3.3 {flat response between two codes} -body {
+    trim::search [list glitch 15 [geometric 0.8e6 1.03 31] $dac] 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*}
+
+test search-3.4 {evaluation that returns no number} -body {
+    trim::search {glitch 31 nan {geometric 0.8e6 1.03}} 1e6 0 63
+} -returnCodes error -match glob -result {*code 31 gave the cutoff 'nan'*}
+
+test search-3.5 {reversed code range} -body {
+    trim::search $dac 1e6 63 0
+} -returnCodes error -match glob -result {*not an ordered pair*}
+
+cleanupTests
