@@ -7,11 +7,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
-
-proc fail {message} {
-    puts stderr "filter.tcl: $message"
-    exit 1
-}
+source [file join $root benches deck.tcl]
 
 # ----------------------------------------------------------------------------
 # Run environment
@@ -20,59 +16,26 @@ set mode [lindex $argv 0]
 if {$mode ni {trim thd reject}} {
     fail "usage: tclsh benches/filter.tcl trim|thd|reject"
 }
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_RANGE} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
+require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_RANGE}
 set range [expr {int(round($env(SIGNOFF_RANGE)))}]
 if {$range ni {0 1}} { fail "range $env(SIGNOFF_RANGE) is neither 0 nor 1" }
 set fnominal [expr {$range == 0 ? 1.0e6 : 250.0e3}]
 set workdir  $env(SIGNOFF_DIR)
 
 # ----------------------------------------------------------------------------
-# Deck writing and running
+# Sweeps
 # ----------------------------------------------------------------------------
-proc deck_head {title params} {
-    global env root
-    set text "* $title\n"
-    append text ".include $env(SIGNOFF_HEADER)\n"
-    append text ".include $env(SIGNOFF_NETLIST)\n"
-    foreach file {netlist/ladder.param netlist/volgmlp_core.spice
-                  netlist/volgmlp.spice benches/fixture.spice} {
-        append text ".include [file join $root $file]\n"
-    }
-    dict for {name value} $params {
-        append text ".param $name = $value\n"
-    }
-    return $text
-}
+set macro {netlist/ladder.param netlist/volgmlp_core.spice
+           netlist/volgmlp.spice benches/fixture.spice}
 
-proc run_deck {name text} {
-    global workdir
-    set deck [file join $workdir $name.sp]
-    set log  [file join $workdir $name.log]
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $name ($message); see $log"
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Error|error:|ERROR|failed|Timestep too small).*$} $output line]} {
-        fail "ngspice reported '$line' in $name; see $log"
-    }
-    return $output
-}
-
-# One AC sweep at a code, returned as {freqs gains_db}
+# One AC sweep at a code, returned as {freqs gains_db}; each code runs once
 proc sweep {code} {
-    global range fnominal workdir
+    global range fnominal workdir macro
     set data [file join $workdir ac_code$code.txt]
-    file delete -force $data
-    set text [deck_head "volgmlp AC sweep, code $code" \
+    if {[file exists $data]} {
+        return [trim::read_sweep $data]
+    }
+    set text [deck_head "volgmlp AC sweep, code $code" $macro \
         [dict create code $code range $range ac_in 1]]
     append text ".control\n"
     append text "set num_threads=1\n"
@@ -112,11 +75,13 @@ switch -- $mode {
         }
     }
     thd {
-        # 0.4 Vpp differential at the output: 0.2 V peak of differential input
+        # Input scaled by the AC gain at fc/5, for 0.4 Vpp differential out
         set tone [expr {$fnominal / 5.0}]
         set period [expr {1.0 / $tone}]
-        set text [deck_head "volgmlp THD, code $code" [dict create \
-            code $code range $range tone1_amp 0.2 tone1_freq $tone]]
+        lassign [sweep $code] freqs gains
+        set amplitude [expr {0.2 / pow(10.0, [trim::gain_at $freqs $gains $tone] / 20.0)}]
+        set text [deck_head "volgmlp THD, code $code" $macro [dict create \
+            code $code range $range tone1_amp $amplitude tone1_freq $tone]]
         append text ".control\n"
         append text "set num_threads=1\n"
         append text "tran [expr {$period / 400.0}] [expr {12.0 * $period}] 0 [expr {$period / 400.0}]\n"
@@ -129,17 +94,14 @@ switch -- $mode {
         append text ".endc\n.end\n"
         set output [run_deck thd_code$code $text]
         foreach name {thd_dbc out_vpp} {
-            if {![regexp -line "^$name = (\\S+)" $output -> value]} {
-                fail "no $name in the THD run"
-            }
-            puts [format "%s = %.4f" $name $value]
+            puts [format "%s = %.4f" $name [printed $output $name]]
         }
     }
     reject {
         # The ripple tone at 2 fc is the 10th harmonic of the fc/5 signal tone
         set tone [expr {$fnominal / 5.0}]
         set period [expr {1.0 / $tone}]
-        set text [deck_head "volgmlp rejection, code $code" [dict create \
+        set text [deck_head "volgmlp rejection, code $code" $macro [dict create \
             code $code range $range tone1_amp 0.1 tone1_freq $tone \
             tone2_amp 0.1 tone2_freq [expr {10.0 * $tone}]]]
         append text ".control\n"
@@ -152,9 +114,6 @@ switch -- $mode {
         append text "print rejection_db\n"
         append text ".endc\n.end\n"
         set output [run_deck reject_code$code $text]
-        if {![regexp -line {^rejection_db = (\S+)} $output -> value]} {
-            fail "no rejection_db in the rejection run"
-        }
-        puts [format "rejection_db = %.4f" $value]
+        puts [format "rejection_db = %.4f" [printed $output rejection_db]]
     }
 }

@@ -9,7 +9,9 @@
 * ----------------------------------------------------------------------------
 * Stimulus defaults
 * ----------------------------------------------------------------------------
-.param code       = 18
+* Decks without a trim search run at code 46, the code that the trim bench
+* finds at tt in both ranges; firmware would hold it in its table for 27 C.
+.param code       = 46
 .param range      = 0
 .param ac_in      = 0
 .param tone1_amp  = 0

@@ -8,9 +8,8 @@
 
 .control
 set num_threads=1
-tran 100n 60u 0 100n
-meas tran vos find v(outp,outn) at=60u
-let vos_mv = vos*1e3
+op
+let vos_mv = (v(outp) - v(outn))*1e3
 print vos_mv
 .endc
 .end

@@ -18,13 +18,11 @@ Vtap     agnd     vsn_src  {vs}
 Rtap     vsn_src  vsn      20k
 
 * --------------------------------------------------------------------------
-* Bias stand-ins, 10 uA into diodes
+* Bias
 * --------------------------------------------------------------------------
 
-Inb      vdd      nb       10u
-XMnb     nb       nb       0      0      sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-Ipb      pb       0        10u
-XMpb     pb       pb       vdd    vdd    sg13_hv_pmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+Ibias    vdd      ibias    10u
+Xbias    ibias    nb       pb     vdd   0     bias
 
 * --------------------------------------------------------------------------
 * Loop broken at the sense diode, in two copies

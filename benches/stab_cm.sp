@@ -1,10 +1,10 @@
 * ============================================================================
-* stab.sp -- loop gain of every buffer and common-mode loop
+* stab_cm.sp -- loop gain of the five common-mode loops
 * ============================================================================
 .include netlist/ladder.param
 .include netlist/volgmlp_core.spice
 
-.param code  = 18
+.param code  = 46
 .param range = 0
 
 * ----------------------------------------------------------------------------
