@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ladder test signoff check main blocks clean
 
-all: netlist build/ladder.param
+all: netlist build/ladder.param build/dac.sch
 
 # ----------------------------------------------------------------------------
 # Generated views
@@ -28,6 +28,11 @@ build/xschem/cmfb.spice: cells/gm_cell.sym
 build/ladder.param: design/ladder.dat scripts/ladder.tcl
 	mkdir -p build
 	tclsh scripts/ladder.tcl design/ladder.dat $@
+
+# The committed cells/dac.sch must equal this one ([[rebuilt]]).
+build/dac.sch: cells/dac.tcl
+	mkdir -p build
+	tclsh cells/dac.tcl $@
 
 ladder: design/ladder.dat scripts/ladder.tcl
 	tclsh scripts/ladder.tcl design/ladder.dat netlist/ladder.param
@@ -54,12 +59,22 @@ main: all
 # ----------------------------------------------------------------------------
 # Block benches at the three corners, outside sign-off
 # ----------------------------------------------------------------------------
+BLOCK_BENCHES := gm_cell banks cmfb_match bias_check agnd_check outbuf_check \
+                 dac_step vg_check
+
 blocks: all
+	mkdir -p build/blocks
 	for corner in $(CORNERS); do \
-	  for bench in gm_cell banks cmfb_match dac_step outbuf_check agnd_check vg_check; do \
-	    signoff sim signoff/blocks.toml $$bench --corner $$corner || exit 1; \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner \
+	      --out build/blocks/$$bench.$$corner | tee build/blocks/$$bench.$$corner.txt \
+	      || exit 1; \
 	  done; \
 	done
+	signoff sim benches/blocks.toml cmfb_match --corner tt --samples 30 \
+	  --out build/blocks/cmfb_match.mismatch | tee build/blocks/cmfb_match.mismatch.txt
+	signoff sim benches/blocks.toml outbuf_offset --corner tt --samples 30 \
+	  --out build/blocks/outbuf_offset.mismatch | tee build/blocks/outbuf_offset.mismatch.txt
 
 clean:
 	rm -rf build

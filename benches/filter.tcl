@@ -3,7 +3,7 @@
 # filter.tcl -- trim search, then the final sweep or transient
 # ============================================================================
 #
-# Usage: tclsh benches/filter.tcl trim|thd|reject
+# Usage: tclsh benches/filter.tcl trim|thd|reject|supply
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
@@ -13,8 +13,8 @@ source [file join $root benches deck.tcl]
 # Run environment
 # ----------------------------------------------------------------------------
 set mode [lindex $argv 0]
-if {$mode ni {trim thd reject}} {
-    fail "usage: tclsh benches/filter.tcl trim|thd|reject"
+if {$mode ni {trim thd reject supply}} {
+    fail "usage: tclsh benches/filter.tcl trim|thd|reject|supply"
 }
 require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_RANGE}
 set range [expr {int(round($env(SIGNOFF_RANGE)))}]
@@ -28,22 +28,28 @@ set workdir  $env(SIGNOFF_DIR)
 set macro {netlist/ladder.param netlist/volgmlp_core.spice
            netlist/volgmlp.spice benches/fixture.spice}
 
-# One AC sweep at a code, returned as {freqs gains_db}; each code runs once
-proc sweep {code} {
+# One AC sweep at a code, returned as {freqs gains_db}; each code runs once.
+# A supply other than the corner's own is given as the second argument.
+proc sweep {code {supply ""}} {
     global range fnominal workdir macro
-    set data [file join $workdir ac_code$code.txt]
+    set name ac_code$code
+    set params [dict create code $code range $range ac_in 1]
+    if {$supply ne ""} {
+        append name _vdd$supply
+        dict set params vdd $supply
+    }
+    set data [file join $workdir $name.txt]
     if {[file exists $data]} {
         return [trim::read_sweep $data]
     }
-    set text [deck_head "volgmlp AC sweep, code $code" $macro \
-        [dict create code $code range $range ac_in 1]]
+    set text [deck_head "volgmlp AC sweep, $name" $macro $params]
     append text ".control\n"
     append text "set num_threads=1\n"
     append text "set wr_singlescale\n"
     append text "ac dec 60 [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
     append text "wrdata $data vdb(outp,outn)\n"
     append text ".endc\n.end\n"
-    run_deck ac_code$code $text
+    run_deck $name $text
     return [trim::read_sweep $data]
 }
 
@@ -115,5 +121,19 @@ switch -- $mode {
         append text ".endc\n.end\n"
         set output [run_deck reject_code$code $text]
         puts [format "rejection_db = %.4f" [printed $output rejection_db]]
+    }
+    supply {
+        # Firmware holds one code from 3.0 to 3.6 V, so the code found at
+        # the corner's own supply is kept while the supply moves.
+        set worst 0.0
+        foreach supply {3.0 3.3 3.6} {
+            lassign [sweep $code $supply] freqs gains
+            set error [dict get [trim::measure $freqs $gains $fnominal] fc_err_pct]
+            puts [format "fc_err_pct_%sv = %.4f" [string map {. p} $supply] $error]
+            if {abs($error) > abs($worst)} {
+                set worst $error
+            }
+        }
+        puts [format "fc_supply_err_pct = %.4f" $worst]
     }
 }

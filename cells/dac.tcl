@@ -3,7 +3,7 @@
 # dac.tcl -- writes the trim DAC schematic cells/dac.sch
 # ============================================================================
 #
-# Usage: tclsh cells/dac.tcl
+# Usage: tclsh cells/dac.tcl [OUTPUT]
 
 # ----------------------------------------------------------------------------
 # String and device constants
@@ -183,6 +183,9 @@ for {set level 0} {$level < $bits} {incr level} {
 # ----------------------------------------------------------------------------
 
 set target [file join [file dirname [info script]] dac.sch]
+if {[llength $argv] > 0} {
+    set target [lindex $argv 0]
+}
 set handle [open $target w]
 puts $handle [join $lines \n]
 close $handle
