@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * Stimulus defaults
 * ----------------------------------------------------------------------------
-* Decks without a trim search run at code 46, the code that the trim bench
+* Decks without a trim search run at code 29, the code that the trim bench
 * finds at tt in both ranges; firmware would hold it in its table for 27 C.
-.param code       = 46
+.param code       = 29
 .param range      = 0
 .param ac_in      = 0
 .param tone1_amp  = 0

@@ -4,7 +4,7 @@
 .include netlist/ladder.param
 .include netlist/volgmlp_core.spice
 
-.param code  = 46
+.param code  = 29
 .param range = 0
 
 * ----------------------------------------------------------------------------

@@ -9,8 +9,9 @@
 # String and device constants
 # ----------------------------------------------------------------------------
 
-set vs_low        0.11
-set vs_high       0.56
+set vs_offset     0.10
+set vs_low        0.21
+set vs_high       0.80
 set codes         64
 set bits          6
 set string_amps   10e-6
@@ -70,8 +71,11 @@ proc rppd {name x y plus minus ohms} {
     label $x [expr {$y + 30}] $minus right
 }
 
+# Geometric in Vs - 0.1 V, since gm follows Vs plus the replica's own
+# overdrive less the threshold shift, about -0.1 V in all
 proc tap_volts {code} {
-    return [expr {$::vs_low * pow($::vs_high / $::vs_low, double($code) / ($::codes - 1))}]
+    set ratio [expr {($::vs_high - $::vs_offset) / ($::vs_low - $::vs_offset)}]
+    return [expr {$::vs_offset + ($::vs_low - $::vs_offset) * pow($ratio, double($code) / ($::codes - 1))}]
 }
 
 # ----------------------------------------------------------------------------
@@ -85,7 +89,7 @@ emit "V {}"
 emit "S {}"
 emit "E {}"
 note 0 -1200 0.5 "dac -- written by cells/dac.tcl; edit the script, not this schematic"
-note 0 -1150 0.25 "One rppd string floats on AGND and carries the mirrored bias current.\nTap k sits Vs(k) = 0.11 V * (0.56 / 0.11)^(k / 63) above (PTAP) or below (NTAP) AGND,\nso each code moves Vs by 2.6% and the tap voltages do not depend on VDD."
+note 0 -1150 0.25 "One rppd string floats on AGND and carries the mirrored bias current.\nTap k sits Vs(k) = 0.1 V + 0.11 V * (0.70 / 0.11)^(k / 63) above (PTAP) or below (NTAP) AGND,\nso each code moves Vs - 0.1 V, and so gm, by 3.0%, and the tap voltages do not depend on VDD."
 
 set ports {TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 AGND VSP VSN NB PB VDD VSS}
 set y -1000
@@ -111,15 +115,19 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 # String current
 # ----------------------------------------------------------------------------
 
-note 1400 -1030 0.25 "PB and NB mirrors at 1:1, W/L = 6/4 and 2/4, 10 uA into the string;\nthe AGND buffer carries only their difference"
-mos pmos MSOURCE 1400 -940 PTAP[expr {$codes - 1}] PB VDD VDD 6e-6 4e-6
-mos nmos MSINK   1400 -840 NTAP[expr {$codes - 1}] NB VSS VSS 2e-6 4e-6
+note 1400 -1130 0.25 "The string ends reach 0.8 V from AGND, so the mirrors feeding it run from local\ndiodes 8 times wider than the bias references: 0.25 V of overdrive, not 0.7 V.\nEach local diode takes one 10 uA unit from the opposite bias line."
+mos nmos MUNITN   1400 -1040 SOURCE_GATE NB VSS VSS 2e-6 4e-6
+mos pmos MDIODEP  1560 -1040 SOURCE_GATE SOURCE_GATE VDD VDD 48e-6 4e-6
+mos pmos MSOURCE  1720 -1040 PTAP[expr {$codes - 1}] SOURCE_GATE VDD VDD 48e-6 4e-6
+mos pmos MUNITP   1400 -880 SINK_GATE PB VDD VDD 6e-6 4e-6
+mos nmos MDIODEN  1560 -880 SINK_GATE SINK_GATE VSS VSS 16e-6 4e-6
+mos nmos MSINK    1720 -880 NTAP[expr {$codes - 1}] SINK_GATE VSS VSS 16e-6 4e-6
 
 # ----------------------------------------------------------------------------
 # Resistor string
 # ----------------------------------------------------------------------------
 
-note 0 -650 0.25 "rppd W = 2 um; lengths set each segment to (Vs(k) - Vs(k - 1)) / 10 uA,\nheads included; the first segment holds 0.11 V"
+note 0 -650 0.25 "rppd W = 2 um; lengths set each segment to (Vs(k) - Vs(k - 1)) / 10 uA,\nheads included; the first segment holds 0.21 V"
 for {set code 0} {$code < $codes} {incr code} {
     set volts [tap_volts $code]
     if {$code == 0} {

@@ -11,9 +11,11 @@ source, so no device sees body effect (0.44 V on the upper nMOS otherwise).} 0 -
 T {k_eff 18.2 uA/V2 per composite: gm 18.2 uS at 0.25 V overdrive, 1.1 uA} 400 -330 0 0 0.25 0.25 {}
 T {L = 3 um for gm ro above 300 at 1.1 uA} 400 -300 0 0 0.25 0.25 {}
 T {nMOS W/L 1.73 and pMOS W/L 5.6 give kn = kp} 400 -270 0 0 0.25 0.25 {}
-T {CBAL balances the source node against
-the pMOS gate-source capacitance, so the
-net element phase at fc stays within 3 mrad} 400 -200 0 0 0.25 0.25 {}
+T {XWELL estimates the well and isolation junctions
+that the layout puts on each source node. CBAL adds
+the rest, so that the source node balances the pMOS
+gate-source capacitance and the net element phase
+at fc stays within 3 mrad} 400 -200 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -290 0 0 {name=p3 lab=IN}
 C {iopin.sym} 40 -260 0 0 {name=p4 lab=OUT}
 C {iopin.sym} 40 -230 0 0 {name=p5 lab=VGP}
@@ -51,9 +53,17 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd 
 C {lab_pin.sym} 180 40 0 0 {name=p15 lab=VGN}
 C {lab_pin.sym} 220 40 0 1 {name=p16 lab=LOWER}
 C {lab_pin.sym} 220 70 0 1 {name=p17 lab=VSS}
+C {sg13g2_pr/isolbox.sym} 460 -250 0 0 {name=XWELL1 model=isolbox w="'gm_wp+4u'" l="'gm_ln+gm_lp+6u'" spiceprefix=X}
+C {lab_pin.sym} 460 -310 0 1 {name=p24 lab=UPPER}
+C {lab_pin.sym} 460 -250 0 1 {name=p25 lab=UPPER}
+C {lab_pin.sym} 460 -190 0 1 {name=p26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 -250 0 0 {name=CBAL1 model=cap_cmim w=gm_cbal l=gm_cbal m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=p18 lab=UPPER}
 C {lab_pin.sym} 320 -220 0 1 {name=p19 lab=VSS}
+C {sg13g2_pr/isolbox.sym} 460 -10 0 0 {name=XWELL2 model=isolbox w="'gm_wp+4u'" l="'gm_ln+gm_lp+6u'" spiceprefix=X}
+C {lab_pin.sym} 460 -70 0 1 {name=p27 lab=LOWER}
+C {lab_pin.sym} 460 -10 0 1 {name=p28 lab=LOWER}
+C {lab_pin.sym} 460 50 0 1 {name=p29 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 -10 0 0 {name=CBAL2 model=cap_cmim w=gm_cbal l=gm_cbal m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -40 0 1 {name=p20 lab=LOWER}
 C {lab_pin.sym} 320 20 0 1 {name=p21 lab=VSS}

@@ -13,8 +13,8 @@ Without a capacitor on the composites' source nodes, the gm_cell lagged by
 couples the input into the source node, and the node has too little
 capacitance of its own to cancel it, so the pole of the source node is not
 matched by its zero. A lag of that size enhances the Q of every gyrator
-loop. A 6.5 um square MIM capacitor (CBAL) now loads each source node, and
-the gm_cell bench reads -0.7 mrad at tt.
+loop. A MIM capacitor (CBAL) now loads each source node; its size is set in
+section 4 together with the well junctions.
 
 2 Placed L2 capacitor below 2.0 pF
 ==================================
@@ -35,3 +35,17 @@ pole of the two series gates at 44.5 MHz at ss_cold (banks bench), below
 the 75 MHz that the 250 kHz range needs. Both gates sit near AGND, where
 neither device is strongly on. The width was doubled to 5 um per pF, and
 the banks bench reads 86 MHz at ss_cold.
+
+4 Well junctions left out of the phase balance
+==============================================
+
+The first gm_cell schematic tied the isolated p-well, its ring and the pMOS
+n-well to each composite's source but drew no junction from those wells to
+the substrate. Those junctions load the source node just as CBAL does, so
+the -0.7 mrad of the gm_cell bench would have become a lead of about
+5 mrad in silicon, enough to drop the last passband peak below -1 dB. An
+isolbox device (the kit's well-to-substrate junction model) now stands for
+the wells of each composite, sized from the device widths, and CBAL was
+reduced from a 6.5 um to a 4.3 um square. The gm_cell bench reads -0.6 mrad
+at tt, -0.5 mrad at ss_cold and -2.0 mrad at ff_hot. The drawn core will
+replace the estimate by the extracted wells.

@@ -54,8 +54,9 @@ here is listed in section 2 with its status.
        off AGND: the common-mode gyrator loops are positive feedback and
        overcome a 10 uA class-A CMFB.
      - high
-     - Class-AB common-mode feedback whose current grows with the error
-       (section 3).
+     - Class-AB common-mode feedback whose current grows with the error:
+       four composites like the ladder's per node pair, each square-law, so
+       a node at either rail meets a current of tens of microamperes.
      - startup bench from nodes at VSS and at VDD, both ranges, every
        corner.
    * - DR5
@@ -88,22 +89,25 @@ here is listed in section 2 with its status.
      - ff, 3.6 V, -40 C: about 0.14 V of composite overdrive puts the
        elements in moderate inversion, and no locked corner at -40 C works.
      - high
-     - THD is judged at ff, 3.6 V, -40 C and at tt, 3.3 V, -40 C as rows of
-       the project's own.
-     - rows thd_fast_cold and thd_typical_cold (see signoff/pending).
+     - THD is judged at ff, 3.6 V, -40 C and at tt, 3.3 V, -40 C as a row of
+       the project's own. The case holds in part: THD worsens by 7 dB from
+       tt to ff at -40 C, but stays within the limit.
+     - row thd_cold of signoff/volgmlp_cold.toml (-42.3 dBc worst, ff at
+       -40 C, range 1).
    * - R2
      - The DAC span leaves no room for the spread of its own resistors.
      - medium
-     - Span widened to 0.11 to 0.56 V (2.6% per code); both end codes to be
-       checked against opposite resistor corners.
-     - dac_step bench at res wcs and bcs (see signoff/pending).
+     - Span widened to 0.11 to 0.56 V (2.6% per code). Both end codes are
+       still to be checked against opposite resistor corners.
+     - dac_step bench; open in signoff/pending (dac_span_resistors).
    * - R3
      - Firmware holds one code over the supply range, while the trim bench
        re-trims at each corner's own supply.
      - medium
-     - A row of the project's own keeps the code found at one supply and
-       sweeps VDD.
-     - row cutoff_supply_held (see signoff/pending).
+     - A row of the project's own keeps the code found at the corner's own
+       supply and sweeps VDD from 3.0 to 3.6 V. The cutoff moves by 2.1%
+       over that span.
+     - row cutoff_supply_held at ff_hot (1.75% worst, range 1).
 
 2 Runs
 ======

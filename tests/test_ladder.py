@@ -191,7 +191,7 @@ def test_gm_cell_sizes(param):
     assert param["gm_ln"]   == pytest.approx(3.0e-6)
     assert param["gm_wp"]   == pytest.approx(18.5e-6)
     assert param["gm_lp"]   == pytest.approx(3.0e-6)
-    assert param["gm_cbal"] == pytest.approx(6.5e-6)
+    assert param["gm_cbal"] == pytest.approx(4.3e-6)
 
 
 def test_switched_is_three_fixed_totals(param):

@@ -29,9 +29,39 @@ temperature range is -40 to 125 C.
 
 ## 2 Results
 
-The table gives every figure of the first cut that has been simulated. All
-figures are from the schematic with estimated wire loads (no layout yet).
-RESULTS_TABLE
+The figures below come from `signoff run signoff/volgmlp.toml`, one
+whole run on the schematic with estimated wire loads; the bench of each row
+is named in its first column and the corner in the column heading (range 0
+is 1 MHz, range 1 is 250 kHz). The slow corner misses the cutoff and THD
+rows because the VG lines reach their rails (signoff/pending).
+
+| Row (bench) | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
+|---|---|---|---|---|---|---|---|
+| Cutoff error after trim, % (trim) | -4 to 4 | 1.58 | 1.61 | 1.58 | 1.75 | -63.9 | -63.9 |
+| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.28 | 1.20 | 1.15 | 1.23 | 1.26 | 1.14 |
+| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 52.0 | 51.6 | 52.1 | 49.8 | 48.8 | 52.8 |
+| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -49.1 | -49.5 | -51.3 | -53.1 | -34.3 | -34.6 |
+| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 55.8 | 55.2 | 55.4 | 54.9 | 55.6 | 55.0 |
+| Start-up settling, us (startup) | 200 max | 11.9 | 18.5 | 12.7 | 23.2 | 15.7 | 34.4 |
+| Trim code found (trim) | | 46 | 46 | 60 | 60 | 63 | 63 |
+
+Rows judged at one corner or without a range are given next.
+
+| Row (bench) | Limit | Figure | Where |
+|---|---|---|---|
+| Output noise, 1 kHz to 2 fc, uVrms (noise, .noise) | 300 max | 130 and 70.5 | tt, range 0 and 1 |
+| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 4.46 | tt |
+| Supply current, mA (idd) | 2.0 max | 0.564 | tt, both ranges |
+| Phase margin, VGP buffer, deg (stab) | 45 min | 70.6 | ff_hot, least of three corners |
+| Phase margin, VGN buffer, deg (stab) | 45 min | 66.6 | ff_hot, least of three corners |
+| Phase margin, AGND follower, deg (stab) | 45 min | 67.7 | ff_hot, least of three corners |
+| Phase margin, output buffer, deg (stab) | 45 min | 70.7 | ff_hot, least of three corners |
+| Phase margin, common-mode loops, deg (stab) | 45 min | 56.9 | ss_cold, least of five loops and three corners |
+| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | 1.58 and 1.75 | ff_hot, range 0 and 1 |
+| THD at -40 C, dBc (thd in signoff/volgmlp_cold.toml) | -40 max | -44.9 and -42.6 | tt and ff at -40 C, range 0 |
+
+The behavioural model and the drawn core are not built yet, so no figure is
+marked model or extracted.
 
 ## 3 Use
 
