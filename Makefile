@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ff_hot
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks clean
+.PHONY: all netlist ladder test signoff check main blocks crossings clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -75,6 +75,12 @@ blocks: all
 	  --out build/blocks/cmfb_match.mismatch | tee build/blocks/cmfb_match.mismatch.txt
 	signoff sim benches/blocks.toml outbuf_offset --corner tt --samples 30 \
 	  --out build/blocks/outbuf_offset.mismatch | tee build/blocks/outbuf_offset.mismatch.txt
+
+# ----------------------------------------------------------------------------
+# Crossings at 125 C, outside sign-off
+# ----------------------------------------------------------------------------
+crossings: all
+	signoff run benches/crossings.toml --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build

@@ -65,7 +65,9 @@ proc cutoff {code} {
 set found [trim::search cutoff $fnominal 0 63]
 set code  [dict get $found code]
 puts "code = $code"
-if {[dict exists $found clipped] && [dict get $found clipped]} {
+if {[dict exists $found flat] && [dict get $found flat]} {
+    puts "note: the cutoff does not move with the code; the figures are at code $code"
+} elseif {[dict get $found clipped]} {
     puts "note: the nominal cutoff lies outside the trim range; code $code is an end code"
 }
 

@@ -3,7 +3,7 @@
 * ============================================================================
 *
 * The sense front end is modelled as a source that follows the macro's
-* AGND, with 1 kohm in each leg. The source is the bench's own, so the
+* AGND, with 1 kohm and 10 pF in each leg (a 16 MHz pole). The source is the bench's own, so the
 * ideal controlled sources here stand outside the macro.
 
 * ----------------------------------------------------------------------------
@@ -45,6 +45,8 @@ esrc_p      srcp    0      vol='v(agnd) + 0.5*v(sig)'
 esrc_n      srcn    0      vol='v(agnd) - 0.5*v(sig)'
 rsrc_p      srcp    inp    {rsource}
 rsrc_n      srcn    inn    {rsource}
+csrc_p      inp     0      10p
+csrc_n      inn     0      10p
 
 * ----------------------------------------------------------------------------
 * Macro and its loads

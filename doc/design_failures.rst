@@ -49,3 +49,26 @@ the wells of each composite, sized from the device widths, and CBAL was
 reduced from a 6.5 um to a 4.3 um square. The gm_cell bench reads -0.6 mrad
 at tt, -0.5 mrad at ss_cold and -2.0 mrad at ff_hot. The drawn core will
 replace the estimate by the extracted wells.
+
+5 DAC span too low for 125 C
+============================
+
+With taps from 0.11 to 0.56 V the trim took code 60 of 63 at tt and 125 C,
+and at ss, 3.6 V, 125 C it ran out of codes at -12.2% (make crossings,
+before the change). gm follows Vs plus the replica's own overdrive less the
+threshold shift, about Vs - 0.1 V, and the hot corners need more of it than
+the plan's overdrive table gave. The taps now span 0.21 to 0.80 V,
+geometric in Vs - 0.1 V (3.0% of gm per code), and the string mirrors run
+from local diodes with 0.25 V of overdrive so that the string ends keep
+their current at 3.0 V. The trim then finds code 29 at tt, 45 at tt and
+125 C and 53 at ss, 3.6 V, 125 C.
+
+6 Attenuation at ss, 3.6 V, 125 C
+=================================
+
+At ss, 3.6 V, 125 C the trimmed cutoff is right (+0.7%) but the attenuation
+from 1.55 fc is 19.7 dB (make crossings). The elements' output conductance
+and the two CMFB outputs on every node add up to a loss that pulls the last
+passband peak below -1 dB, so the measured fc is the earlier crossing and
+the trim sets the real edge too high. The fix, a gm ro of 450 or more at
+every corner, is not made yet and stands in signoff/pending.

@@ -5,8 +5,11 @@ volgmlp design review
 1 Result
 ========
 
-The plan was reviewed before any circuit was designed. Each finding below
-changed the plan or the first circuits. The table gives the failing case,
+The plan was reviewed before any circuit was designed (DR0 to DR8), read
+again for three cases (R1 to R3), and the changes made while the first
+circuits were designed were reviewed once more by hand calculation (C1 to
+C9). Each finding below changed the plan or the first circuits, or stands
+open with its reason. The table gives the failing case,
 its severity, the fix, and the test or run that covers it. A run named
 here is listed in section 2 with its status.
 
@@ -108,12 +111,82 @@ here is listed in section 2 with its status.
        supply and sweeps VDD from 3.0 to 3.6 V. The cutoff moves by 2.1%
        over that span.
      - row cutoff_supply_held at ff_hot (1.75% worst, range 1).
+   * - C1
+     - Two CMFB outputs per node double the CMFB output conductance to
+       g0/150 at a gm ro of 300; with switch poles at 300 fc the ladder
+       model drops the last peak below -1 dB and the trimmed attenuation
+       falls to about 22 dB. gm ro also falls as the overdrive rises.
+     - high
+     - Not fixed yet. The gm_cell bench reads gm ro 430 at tt and 358 at
+       ff_hot, and the trim rows hold at every locked corner. The case does
+       occur at ss, 3.6 V, 125 C (19.7 dB after trim, a crossing outside
+       the locked corners); the target is now gm ro of 450 or more.
+     - gm_cell bench (gm_ro); row attenuation; listed in signoff/pending
+       (gm_ro_hot).
+   * - C2
+     - The isolated wells tied to each source node were missing from the
+       gm_cell schematic. Their junctions act like the balancing MIM, so
+       the element would lead by about 8 mrad in silicon.
+     - high
+     - An isolbox well estimate on each source node, CBAL reduced to a
+       4.3 um square (design failure 4).
+     - gm_cell bench (phase_mrad -0.6 at tt, -2.0 at ff_hot).
+   * - C3
+     - Mismatch of the four CMFB elements leaves a differential conductance
+       of about 0.8% of g0 per node, which in the ladder model drops the
+       last peak in 5 to 26% of parts. No row runs the response with
+       mismatch.
+     - medium
+     - Not fixed yet: larger, common-centroid CMFB elements and a mismatch
+       run of the response.
+     - listed in signoff/pending (cmfb_conductance_mismatch).
+   * - C4
+     - The CMFB error current has a sigma of about 80 nA, against the 60 nA
+       budget; the offset total rises to about 7.2 mV against 8 mV.
+     - medium
+     - None needed at present: the cmfb_match bench reads 47.9 nA sigma
+       and the offset row 4.46 mV sigma (30 samples).
+     - cmfb_match bench (30 samples); row offset.
+   * - C5
+     - With taps from 0.11 to 0.56 V, tt at 125 C needs code 60 and ss,
+       3.6 V, 125 C runs out of codes (-12.2% after trim).
+     - high
+     - Span moved to 0.21 to 0.80 V, geometric in Vs - 0.1 V, with string
+       mirrors of 0.25 V overdrive. The trim then finds code 29 at tt,
+       45 at tt and 125 C and 53 at ss, 3.6 V, 125 C.
+     - dac_step bench; row cutoff; make crossings.
+   * - C6
+     - A 2.6% step in Vs is a step of about 3.8% in gm, since gm follows
+       Vs less about 0.1 V.
+     - low
+     - The taps are now geometric in Vs - 0.1 V, 3.0% per code.
+     - vg_check bench (gm_step_nominal_pct).
+   * - C7
+     - The banks and balancing capacitors take about 86% of the kit's
+       recommended MIM total.
+     - low
+     - CBAL reduced (C2). The area of the drawn core, dummy rings
+       included, is to be printed by the layout script.
+     - listed in signoff/pending (drawn_core).
+   * - C8
+     - The CMFB elements add differential noise; the estimate rises to
+       245 uVrms against 300 uVrms.
+     - low
+     - None needed: the noise row reads 130 uVrms at 1 MHz.
+     - row noise.
+   * - C9
+     - With the input common mode 0.3 V off AGND, a CM gm of 2 g0 leaves
+       the states up to 0.27 V off in common mode.
+     - low
+     - Not run yet.
+     - listed in signoff/pending (cm_overload).
 
 2 Runs
 ======
 
-The runs named above are benches of signoff/volgmlp.toml (whole circuit)
-or of signoff/blocks.toml (block benches, ``make blocks``). Their figures
-and the corners at which they were run are given in the datasheet, each
-with the run that made it. A run still missing is listed in
-signoff/pending.
+The runs named above are benches of signoff/volgmlp.toml and
+signoff/volgmlp_cold.toml (whole circuit, in CI), of benches/blocks.toml
+(block benches, ``make blocks``) and of benches/crossings.toml (trim at
+125 C, ``make crossings``). Their figures are given in README section 2
+and in doc/blocks.rst, each with the run that made it. A run still missing
+is listed in signoff/pending.

@@ -176,7 +176,12 @@ proc trim::evaluate_code {evaluate code cacheName} {
     if {[dict exists $cache $code]} {
         return [dict get $cache $code]
     }
-    set fc [{*}$evaluate $code]
+    remember $code [{*}$evaluate $code] cache
+    return [dict get $cache $code]
+}
+
+proc trim::remember {code fc cacheName} {
+    upvar 1 $cacheName cache
     if {![finite $fc] || $fc <= 0} {
         error "trim::search: code $code gave the cutoff '$fc', not a positive number"
     }
@@ -191,7 +196,10 @@ proc trim::evaluate_code {evaluate code cacheName} {
         }
         set previous_code $known
     }
-    return [dict get $cache $code]
+}
+
+proc trim::same {first second} {
+    expr {abs($first - $second) <= 1e-4 * abs($second)}
 }
 
 proc trim::search {evaluate fnominal lo hi} {
@@ -203,9 +211,21 @@ proc trim::search {evaluate fnominal lo hi} {
     }
     set cache [dict create]
 
-    # Range ends, both evaluated so that a falling response shows at once
+    # Range ends, both evaluated so that a falling response shows at once.
+    # Ends and middle within 0.01% of each other (a thirtieth of one code's
+    # step) mean that the code has no hold on the cutoff at all (a VG line
+    # on its rail), so the top code is returned and marked flat.
     set f_lo [evaluate_code $evaluate $lo cache]
-    set f_hi [evaluate_code $evaluate $hi cache]
+    set f_hi [{*}$evaluate $hi]
+    if {$hi - $lo > 1 && [finite $f_hi] && [same $f_hi $f_lo]} {
+        set middle [expr {($lo + $hi) / 2}]
+        set f_middle [{*}$evaluate $middle]
+        if {[finite $f_middle] && [same $f_middle $f_lo]} {
+            return [dict create code $hi fc $f_hi evaluations 3 clipped 1 flat 1]
+        }
+        remember $middle $f_middle cache
+    }
+    remember $hi $f_hi cache
     if {$fnominal <= $f_lo} {
         return [dict create code $lo fc $f_lo evaluations [dict size $cache] \
             clipped [expr {$fnominal < $f_lo}]]

@@ -347,6 +347,22 @@ test search-3.3 {flat response between two codes} -body {
     trim::search [list glitch 15 [geometric 0.8e6 1.03 31] $dac] 1e6 0 63
 } -returnCodes error -match glob -result {*does not rise with the code*}
 
+test search-3.5 {response flat over the whole range} -body {
+    set result [trim::search {linear 0.36e6 0} 1e6 0 63]
+    list [dict get $result code] [dict get $result clipped] [dict get $result flat] \
+        [dict get $result evaluations]
+} -result {63 1 1 3}
+
+test search-3.7 {ends a hair apart count as flat, a tenth of a step does not} -body {
+    set flat [dict get [trim::search {linear 0.36e6 0.5} 1e6 0 63] flat]
+    set rising [dict exists [trim::search {linear 0.36e6 20} 1e6 0 63] flat]
+    list $flat $rising
+} -result {1 0}
+
+test search-3.6 {equal ends with a dip between them} -body {
+    trim::search [list glitch 31 0.2e6 {linear 0.36e6 0}] 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*code 31*}
+
 test search-3.4 {evaluation that returns no number} -body {
     trim::search {glitch 31 nan {geometric 0.8e6 1.03}} 1e6 0 63
 } -returnCodes error -match glob -result {*code 31 gave the cutoff 'nan'*}
