@@ -44,8 +44,13 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/all.tcl
 
+# Every configuration in signoff/ is run whole; the last line of each run
+# is its verdict.
 signoff: all
-	signoff run $(CONFIG)
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 check: test signoff
 

@@ -62,13 +62,15 @@ Xload1   agnd agnd vgp vgn vdd 0 gm_cell
 Xload2   agnd agnd vgp vgn vdd 0 gm_cell
 Xload3   agnd agnd vgp vgn vdd 0 gm_cell
 
+.csparam g0_target = {g0}
+
 .control
 set num_threads=1
 
 let gm_us = vector(64) * 0
 let vgp_v = vector(64) * 0
 let vgn_v = vector(64) * 0
-let target_us = 18.2
+let target_us = g0_target*1e6
 let low = 0
 let high = 63
 let round = 0

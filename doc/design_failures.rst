@@ -61,13 +61,13 @@ the plan's overdrive table gave. The taps now span 0.21 to 0.80 V,
 geometric in Vs - 0.1 V (3.0% of gm per code), and the string mirrors run
 from local diodes with 0.25 V of overdrive so that the string ends keep
 their current at 3.0 V. The trim then finds code 29 at tt, 45 at tt and
-125 C and 53 at ss, 3.6 V, 125 C.
+125 C and 53 at ss, 3.6 V, 125 C (signoff run and make crossings, range 0).
 
 6 Attenuation at ss, 3.6 V, 125 C
 =================================
 
-At ss, 3.6 V, 125 C the trimmed cutoff is right (+0.7%) but the attenuation
-from 1.55 fc is 19.7 dB (make crossings). The elements' output conductance
+At ss, 3.6 V, 125 C the trimmed cutoff is right (+0.4%) but the attenuation
+from 1.55 fc is 19.4 dB (make crossings). The elements' output conductance
 and the two CMFB outputs on every node add up to a loss that pulls the last
 passband peak below -1 dB, so the measured fc is the earlier crossing and
 the trim sets the real edge too high. The fix, a gm ro of 450 or more at

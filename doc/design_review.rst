@@ -95,8 +95,8 @@ here is listed in section 2 with its status.
      - THD is judged at ff, 3.6 V, -40 C and at tt, 3.3 V, -40 C as a row of
        the project's own. The case holds in part: THD worsens by 7 dB from
        tt to ff at -40 C, but stays within the limit.
-     - row thd_cold of signoff/volgmlp_cold.toml (-42.3 dBc worst, ff at
-       -40 C, range 1).
+     - row thd_cold of signoff/volgmlp_cold.toml (-42.4 dBc worst, ff at
+       -40 C, range 0).
    * - R2
      - The DAC span leaves no room for the spread of its own resistors.
      - medium
@@ -108,9 +108,9 @@ here is listed in section 2 with its status.
        re-trims at each corner's own supply.
      - medium
      - A row of the project's own keeps the code found at the corner's own
-       supply and sweeps VDD from 3.0 to 3.6 V. The cutoff moves by 2.1%
-       over that span.
-     - row cutoff_supply_held at ff_hot (1.75% worst, range 1).
+       supply and sweeps VDD from 3.0 to 3.6 V. The cutoff moves by 1.6 to
+       2.6% over that span.
+     - row cutoff_supply_held at ff_hot (-3.29% worst, range 1).
    * - C1
      - Two CMFB outputs per node double the CMFB output conductance to
        g0/150 at a gm ro of 300; with switch poles at 300 fc the ladder
@@ -119,7 +119,7 @@ here is listed in section 2 with its status.
      - high
      - Not fixed yet. The gm_cell bench reads gm ro 430 at tt and 358 at
        ff_hot, and the trim rows hold at every locked corner. The case does
-       occur at ss, 3.6 V, 125 C (19.7 dB after trim, a crossing outside
+       occur at ss, 3.6 V, 125 C (19.4 dB after trim, a crossing outside
        the locked corners); the target is now gm ro of 450 or more.
      - gm_cell bench (gm_ro); row attenuation; listed in signoff/pending
        (gm_ro_hot).
@@ -145,7 +145,7 @@ here is listed in section 2 with its status.
        budget; the offset total rises to about 7.2 mV against 8 mV.
      - medium
      - None needed at present: the cmfb_match bench reads 47.9 nA sigma
-       and the offset row 4.46 mV sigma (30 samples).
+       and the offset row 4.36 mV sigma (30 samples).
      - cmfb_match bench (30 samples); row offset.
    * - C5
      - With taps from 0.11 to 0.56 V, tt at 125 C needs code 60 and ss,

@@ -1,0 +1,178 @@
+===========================
+volgmlp block bench results
+===========================
+
+1 Runs
+======
+
+The figures below were printed by ``make blocks`` (benches/blocks.toml, one
+``signoff sim`` per bench and corner) on the schematic with estimated wire
+loads. Each table gives the bench's own figure names. Budgets are the
+plan's block budgets; a figure that misses its budget is marked and stands
+in signoff/pending.
+
+2 gm_cell
+=========
+
+The gm_cell bench finds the VG overdrive for gm = g0 (20 uS), then reads the
+output conductance, the phase at 1 MHz and HD3 at 0.13 V peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vg_needed (V)
+     -
+     - 1.480
+     - 1.660
+     - 1.252
+   * - headroom_mv
+     - 0 or more
+     - 120
+     - -210 (missed)
+     - 499
+   * - gm_ro
+     - 300 or more
+     - 430
+     - 461
+     - 358
+   * - phase_mrad
+     - within 3
+     - -0.61
+     - -0.52
+     - -2.03
+   * - hd3_dbc
+     - -53 or better
+     - -50.9 (missed)
+     - -47.9 (missed)
+     - -56.4
+
+3 Banks and bridges
+===================
+
+The banks bench reads the switch pole of the largest bank (C3) and bridge
+(C2) in the 250 kHz range. The pole must lie at 75 MHz or above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bank_pole_mhz
+     - 137.9
+     - 142.7
+     - 127.4
+   * - bridge_pole_mhz
+     - 121.0
+     - 86.2
+     - 134.7
+
+4 CMFB mismatch
+===============
+
+The cmfb_match bench with 30 fixed-seed samples at tt reads an error
+current (I+ minus I-) of 47.9 nA sigma against the 60 nA budget.
+
+5 DAC and VG lines
+==================
+
+The dac_step bench reads the taps and the string current; vg_check closes
+both VG buffers on the DAC and reads the gm of a gm_cell per code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vs_code0, vs_code63 (V)
+     -
+     - 0.212, 0.806
+     - 0.229, 0.873
+     - 0.195, 0.743
+   * - step_max_pct (Vs)
+     -
+     - 2.60
+     - 2.60
+     - 2.60
+   * - idd_ua (dac)
+     - 60 or less
+     - 30.3
+     - 30.2
+     - 30.4
+   * - vs_supply_pct (+0.3 V)
+     -
+     - 0.30
+     - 0.33
+     - 0.37
+   * - code_nominal (gm = g0)
+     -
+     - 28
+     - none (lines on the rails)
+     - 47
+   * - gm_step_nominal_pct
+     - 3 or less
+     - 2.65
+     - 0
+     - 3.27 (missed)
+
+6 Bias, AGND and output buffers
+===============================
+
+The bias_check, agnd_check and outbuf_check benches give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ibias_room_v (bias)
+     -
+     - 2.06
+     - 1.71
+     - 2.39
+   * - idd_agnd_ua
+     - 100 or less
+     - 93.9
+     - 92.3
+     - 95.4
+   * - agnd_err_source_mv, agnd_err_sink_mv (20 uA)
+     -
+     - -0.59, 0.05
+     - -2.05, -1.32
+     - 1.27, 1.95
+   * - idd_ua (out_buffer)
+     - 300 or less
+     - 150.9
+     - 150.1
+     - 151.5
+   * - cin_ff (out_buffer)
+     - 100 or less
+     - 16.6
+     - 17.7
+     - 15.5
+   * - vn_in_uv, 1 kHz to 2 MHz
+     - 60 or less
+     - 31.1
+     - 25.5
+     - 40.2
+   * - hd3_dbc at 0.2 Vpp, 200 kHz
+     - -60 or better
+     - -137
+     - -122
+     - -147
+
+The outbuf_offset bench with 30 fixed-seed samples at tt reads an output
+buffer offset of 1.01 mV sigma against the 2 mV budget. The HD3 figures of
+the output buffer lie near the numerical floor of ngspice's fourier.

@@ -37,28 +37,28 @@ rows because the VG lines reach their rails (signoff/pending).
 
 | Row (bench) | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
 |---|---|---|---|---|---|---|---|
-| Cutoff error after trim, % (trim) | -4 to 4 | 1.58 | 1.61 | 1.58 | 1.75 | -63.9 | -63.9 |
-| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.28 | 1.20 | 1.15 | 1.23 | 1.26 | 1.14 |
-| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 52.0 | 51.6 | 52.1 | 49.8 | 48.8 | 52.8 |
-| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -49.1 | -49.5 | -51.3 | -53.1 | -34.3 | -34.6 |
-| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 55.8 | 55.2 | 55.4 | 54.9 | 55.6 | 55.0 |
-| Start-up settling, us (startup) | 200 max | 11.9 | 18.5 | 12.7 | 23.2 | 15.7 | 34.4 |
-| Trim code found (trim) | | 46 | 46 | 60 | 60 | 63 | 63 |
+| Cutoff error after trim, % (trim) | -4 to 4 | 1.49 | 1.58 | 1.64 | -1.66 | -63.7 | -63.9 |
+| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.29 | 1.21 | 1.16 | 1.23 | 1.24 | 1.14 |
+| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 51.9 | 51.7 | 52.0 | 49.0 | 49.5 | 52.9 |
+| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -49.1 | -49.5 | -51.3 | -52.2 | -34.3 | -34.6 |
+| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 55.9 | 55.2 | 55.4 | 55.7 | 55.7 | 55.0 |
+| Start-up settling, us (startup) | 200 max | 12.0 | 18.5 | 18.6 | 23.2 | 26.8 | 34.4 |
+| Trim code found (trim) | | 29 | 29 | 45 | 44 | 63 | 63 |
 
 Rows judged at one corner or without a range are given next.
 
 | Row (bench) | Limit | Figure | Where |
 |---|---|---|---|
 | Output noise, 1 kHz to 2 fc, uVrms (noise, .noise) | 300 max | 130 and 70.5 | tt, range 0 and 1 |
-| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 4.46 | tt |
-| Supply current, mA (idd) | 2.0 max | 0.564 | tt, both ranges |
+| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 4.36 | tt |
+| Supply current, mA (idd) | 2.0 max | 0.585 | tt, both ranges |
 | Phase margin, VGP buffer, deg (stab) | 45 min | 70.6 | ff_hot, least of three corners |
 | Phase margin, VGN buffer, deg (stab) | 45 min | 66.6 | ff_hot, least of three corners |
 | Phase margin, AGND follower, deg (stab) | 45 min | 67.7 | ff_hot, least of three corners |
 | Phase margin, output buffer, deg (stab) | 45 min | 70.7 | ff_hot, least of three corners |
 | Phase margin, common-mode loops, deg (stab) | 45 min | 56.9 | ss_cold, least of five loops and three corners |
-| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | 1.58 and 1.75 | ff_hot, range 0 and 1 |
-| THD at -40 C, dBc (thd in signoff/volgmlp_cold.toml) | -40 max | -44.9 and -42.6 | tt and ff at -40 C, range 0 |
+| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | 1.64 and -3.29 | ff_hot, range 0 and 1 |
+| THD at -40 C, dBc (thd in signoff/volgmlp_cold.toml) | -40 max | -44.4 and -42.4 | tt and ff at -40 C, range 0 |
 
 The behavioural model and the drawn core are not built yet, so no figure is
 marked model or extracted.
@@ -78,12 +78,13 @@ circuit:
     make main
 
 The tests, the test command that CI runs (unit tests of the scripts, then
-`signoff run signoff/volgmlp.toml`, whole):
+`signoff run` on each configuration in signoff/, whole):
 
     make check
 
-`make blocks` runs the block benches at the three corners, outside
-sign-off, and leaves their figures in build/blocks/.
+`make blocks` runs the block benches at the three corners, and
+`make crossings` the trim at 125 C, outside sign-off; their figures are
+recorded in doc/blocks.rst.
 
 ## 4 Contents
 
