@@ -97,4 +97,4 @@ recorded in doc/blocks.rst.
 | benches/ | ngspice decks and command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest and tcltest suites, test inputs and planted faults |
-| doc/ | design review, design failures and attempt records |
+| doc/ | design review, design failures and block bench results |
