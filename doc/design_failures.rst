@@ -9,7 +9,8 @@ its cause and its fix. Figures name the bench and corner that made them.
 ===================
 
 Without a capacitor on the composites' source nodes, the gm_cell lagged by
-9.5 mrad at 1 MHz (scratch AC run at tt). The pMOS gate-source capacitance
+9.5 mrad at 1 MHz (an AC run of the element at tt in a scratch deck that
+was not kept; the gm_cell bench now measures the same phase). The pMOS gate-source capacitance
 couples the input into the source node, and the node has too little
 capacitance of its own to cancel it, so the pole of the source node is not
 matched by its zero. A lag of that size enhances the Q of every gyrator
@@ -20,7 +21,8 @@ section 4 together with the well junctions.
 ==================================
 
 With g0 = 18.2 uS the I2 node holds 2.34 pF in the 1 MHz range. Once the
-element input capacitance (0.11 pF, read from an AC run at tt) and the
+element input capacitance (0.11 pF, from an AC run of one gm_cell at tt in
+a scratch deck that was not kept) and the
 common-mode feedback (0.24 pF per node) were counted, only 1.87 pF was left
 to place, below the 2.0 pF that the integrator capacitor must keep.
 scripts/ladder.tcl refuses such data. g0 was raised to 20 uS, which scales

@@ -212,9 +212,9 @@ proc trim::search {evaluate fnominal lo hi} {
     set cache [dict create]
 
     # Range ends, both evaluated so that a falling response shows at once.
-    # Ends and middle within 0.01% of each other (a thirtieth of one code's
-    # step) mean that the code has no hold on the cutoff at all (a VG line
-    # on its rail), so the top code is returned and marked flat.
+    # Ends and middle within 0.01% of each other (a three-hundredth of one
+    # code's 3% step) mean that the code has no hold on the cutoff at all
+    # (a VG line on its rail), so the top code is returned and marked flat.
     set f_lo [evaluate_code $evaluate $lo cache]
     set f_hi [{*}$evaluate $hi]
     if {$hi - $lo > 1 && [finite $f_hi] && [same $f_hi $f_lo]} {
