@@ -8,28 +8,30 @@ T {cap_bank -- grounded integrator capacitor, C or 4C} 0 -520 0 0 0.5 0.5 {}
 T {RANGE_H high switches the bottom plate of CSW to VSS and adds it to
 the node. In the 1 MHz range the bottom plate floats on the off switch,
 so only the switch's junction capacitance stays on the node.} 0 -470 0 0 0.25 0.25 {}
-T {Square MIM plates sized from
-1.5 fF/um2 plus 40 aF/um of edge} 300 -330 0 0 0.25 0.25 {}
+T {CFIX is units square MIM plates and CSW three
+times as many, so both sit in one array; the
+plates are sized from 1.5 fF/um2 plus 40 aF/um of edge} 300 -330 0 0 0.25 0.25 {}
 T {W scales with CSW: 1.2 um per pF at L = 0.45 um
 keeps the switch pole above 75 MHz at ss_cold
 (88 ohm for the 22 pF of the largest bank)} 300 -160 0 0 0.25 0.25 {}
 C {code_shown.sym} 400 -420 0 0 {name=sizes only_toplevel=false value="
-* plate side of a square MIM: 1.5 fF/um2 of area, 40 aF/um of edge
-.param side_fixed    = '(sqrt(2.56e-20 + 6e-3*fixed) - 1.6e-10)/3e-3'
-.param side_switched = '(sqrt(2.56e-20 + 6e-3*switched) - 1.6e-10)/3e-3'
-.param w_switch      = 'max(2e-6, switched*1.2e6)'
+* unit plate side of a square MIM: 1.5 fF/um2 of area, 40 aF/um of edge
+.param units_switched = '3*units'
+.param side_fixed     = '(sqrt(2.56e-20 + 6e-3*fixed/units) - 1.6e-10)/3e-3'
+.param side_switched  = '(sqrt(2.56e-20 + 6e-3*switched/units_switched) - 1.6e-10)/3e-3'
+.param w_switch       = 'max(2e-6, switched*1.2e6)'
 "}
 C {iopin.sym} 40 -380 0 0 {name=p1 lab=TOP}
 C {iopin.sym} 40 -350 0 0 {name=p2 lab=RANGE_H}
 C {iopin.sym} 40 -320 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 160 -300 0 0 {name=CFIX model=cap_cmim
 w=side_fixed l=side_fixed
-m=1 spiceprefix=X}
+m=units spiceprefix=X}
 C {lab_pin.sym} 160 -330 0 0 {name=l1 lab=TOP}
 C {lab_pin.sym} 160 -270 0 0 {name=l2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=CSW model=cap_cmim
 w=side_switched l=side_switched
-m=1 spiceprefix=X}
+m=units_switched spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 1 {name=l3 lab=TOP}
 C {lab_pin.sym} 240 -270 0 1 {name=l4 lab=BOTTOM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 -160 0 0 {name=MSW l=0.45u w=w_switch ng=1 m=1 model=sg13_hv_nmos spiceprefix=X

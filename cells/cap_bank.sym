@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname fixed=@fixed switched=@switched"
-template="name=x1 fixed=1p switched=3p"}
+format="@name @pinlist @symname fixed=@fixed switched=@switched units=@units"
+template="name=x1 fixed=1p switched=3p units=1"}
 V {}
 S {}
 E {}

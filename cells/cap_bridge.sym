@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname fixed=@fixed switched=@switched"
-template="name=x1 fixed=1p switched=3p"}
+format="@name @pinlist @symname fixed=@fixed switched=@switched units=@units"
+template="name=x1 fixed=1p switched=3p units=1"}
 V {}
 S {}
 E {}
@@ -13,11 +13,13 @@ L 4 -20 -60 -20 -40 {}
 L 4 20 -60 20 -40 {}
 L 4 -20 40 -20 60 {}
 L 4 20 40 20 60 {}
+L 4 0 40 0 60 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=inout}
 B 5 57.5 -2.5 62.5 2.5 {name=B dir=inout}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=RANGE_H dir=inout}
 B 5 17.5 -62.5 22.5 -57.5 {name=RANGE_L dir=inout}
-B 5 -22.5 57.5 -17.5 62.5 {name=VDD dir=inout}
+B 5 -22.5 57.5 -17.5 62.5 {name=AGND dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VDD dir=inout}
 B 5 17.5 57.5 22.5 62.5 {name=VSS dir=inout}
 T {@symname} -30 -8 0 0 0.2 0.2 {}
 T {@name} 45 -35 0 0 0.2 0.2 {}

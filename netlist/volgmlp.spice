@@ -25,7 +25,7 @@ xvgn        VSN AGND VGN NB PB VDD VSS            vgn_buffer
 xcore       INP INN
 +           V1P V1N I2P I2N V3P V3N I4P I4N V5P V5N
 +           V1P V1N I2P I2N V3P V3N I4P I4N V5P V5N
-+           VGP VGN RANGE_H RANGE_L VDD VSS       volgmlp_core
++           VGP VGN AGND RANGE_H RANGE_L VDD VSS  volgmlp_core
 
 * ----------------------------------------------------------------------------
 * Output buffers

@@ -13,7 +13,7 @@
 .subckt volgmlp_core INP INN
 + V1P V1N I2P I2N V3P V3N I4P I4N V5P V5N
 + S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N
-+ VGP VGN RANGE_H RANGE_L VDD VSS
++ VGP VGN AGND RANGE_H RANGE_L VDD VSS
 
 * ----------------------------------------------------------------------------
 * Input, doubled for 0 dB at DC
@@ -67,24 +67,24 @@ xcm_v5      V5P  V5N  S5P S5N  VGP VGN VDD VSS  cmfb
 * ----------------------------------------------------------------------------
 * Integrator banks
 * ----------------------------------------------------------------------------
-xc1_p       V1P  RANGE_H VSS  cap_bank  fixed=c1_fixed  switched=c1_switched
-xc1_n       V1N  RANGE_H VSS  cap_bank  fixed=c1_fixed  switched=c1_switched
-xcl2_p      I2P  RANGE_H VSS  cap_bank  fixed=cl2_fixed switched=cl2_switched
-xcl2_n      I2N  RANGE_H VSS  cap_bank  fixed=cl2_fixed switched=cl2_switched
-xc3_p       V3P  RANGE_H VSS  cap_bank  fixed=c3_fixed  switched=c3_switched
-xc3_n       V3N  RANGE_H VSS  cap_bank  fixed=c3_fixed  switched=c3_switched
-xcl4_p      I4P  RANGE_H VSS  cap_bank  fixed=cl4_fixed switched=cl4_switched
-xcl4_n      I4N  RANGE_H VSS  cap_bank  fixed=cl4_fixed switched=cl4_switched
-xc5_p       V5P  RANGE_H VSS  cap_bank  fixed=c5_fixed  switched=c5_switched
-xc5_n       V5N  RANGE_H VSS  cap_bank  fixed=c5_fixed  switched=c5_switched
+xc1_p       V1P  RANGE_H VSS  cap_bank  fixed=c1_fixed  switched=c1_switched units=c1_units
+xc1_n       V1N  RANGE_H VSS  cap_bank  fixed=c1_fixed  switched=c1_switched units=c1_units
+xcl2_p      I2P  RANGE_H VSS  cap_bank  fixed=cl2_fixed switched=cl2_switched units=cl2_units
+xcl2_n      I2N  RANGE_H VSS  cap_bank  fixed=cl2_fixed switched=cl2_switched units=cl2_units
+xc3_p       V3P  RANGE_H VSS  cap_bank  fixed=c3_fixed  switched=c3_switched units=c3_units
+xc3_n       V3N  RANGE_H VSS  cap_bank  fixed=c3_fixed  switched=c3_switched units=c3_units
+xcl4_p      I4P  RANGE_H VSS  cap_bank  fixed=cl4_fixed switched=cl4_switched units=cl4_units
+xcl4_n      I4N  RANGE_H VSS  cap_bank  fixed=cl4_fixed switched=cl4_switched units=cl4_units
+xc5_p       V5P  RANGE_H VSS  cap_bank  fixed=c5_fixed  switched=c5_switched units=c5_units
+xc5_n       V5N  RANGE_H VSS  cap_bank  fixed=c5_fixed  switched=c5_switched units=c5_units
 
 * ----------------------------------------------------------------------------
 * Bridges that set the transmission zeros
 * ----------------------------------------------------------------------------
-xc2_p       V1P  V3P  RANGE_H RANGE_L VDD VSS  cap_bridge  fixed=c2_fixed switched=c2_switched
-xc2_n       V1N  V3N  RANGE_H RANGE_L VDD VSS  cap_bridge  fixed=c2_fixed switched=c2_switched
-xc4_p       V3P  V5P  RANGE_H RANGE_L VDD VSS  cap_bridge  fixed=c4_fixed switched=c4_switched
-xc4_n       V3N  V5N  RANGE_H RANGE_L VDD VSS  cap_bridge  fixed=c4_fixed switched=c4_switched
+xc2_p       V1P  V3P  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c2_fixed switched=c2_switched units=c2_units
+xc2_n       V1N  V3N  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c2_fixed switched=c2_switched units=c2_units
+xc4_p       V3P  V5P  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c4_fixed switched=c4_switched units=c4_units
+xc4_n       V3N  V5N  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c4_fixed switched=c4_switched units=c4_units
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -11,6 +11,7 @@ namespace eval ladder {
         g0 fc_range0 fc_range1
         c_element_output c_element_input c_cmfb c_wire c_buffer_input
         vov kprime_n kprime_p gm_ln gm_lp gm_cbal
+        cmfb_cross unit_max
     }
     variable parasitic_keys {
         c_element_output c_element_input c_cmfb c_wire c_buffer_input
@@ -163,7 +164,9 @@ proc ladder::size {data} {
             error [format "%s fixed capacitor is %.4f pF after parasitic subtraction" \
                 $prefix [expr {$fixed * 1e12}]]
         }
-        dict set result $prefix [list fixed $fixed switched $switched parasitic $cp]
+        set units [expr {int(ceil($norm * $cu0 / [dict get $data unit_max] - 1e-9))}]
+        dict set result $prefix [list fixed $fixed switched $switched parasitic $cp \
+            units $units]
     }
 
     set placed [dict get $result cl2 fixed]
@@ -175,9 +178,10 @@ proc ladder::size {data} {
 
     # Floating bridges
     foreach name $bridges {
-        set norm [dict get $data $name]
+        set norm  [dict get $data $name]
+        set units [expr {int(ceil($norm * $cu0 / [dict get $data unit_max] - 1e-9))}]
         dict set result $name [list fixed [expr {$norm * $cu0}] \
-            switched [expr {$norm * ($cu1 - $cu0)}]]
+            switched [expr {$norm * ($cu1 - $cu0)}] units $units]
     }
 
     # gm_cell composite, kn = kp = 4 k_eff
@@ -191,6 +195,7 @@ proc ladder::size {data} {
         gm_wp   [expr {round($wp * 1e7) * 1e-7}] \
         gm_lp   [dict get $data gm_lp] \
         gm_cbal [dict get $data gm_cbal]]
+    dict set result cmfb_cross [dict get $data cmfb_cross]
     return $result
 }
 
@@ -215,22 +220,25 @@ proc ladder::write_param {path source data result} {
         [pico [dict get $data c_wire]]]
     foreach {prefix value node} $banks {
         set bank [dict get $result $prefix]
-        lappend lines [format ".param %-18s %-21s %s" \
+        lappend lines [format ".param %-18s %-21s %-22s %s" \
             ${prefix}_fixed=[pico [dict get $bank fixed]] \
             ${prefix}_switched=[pico [dict get $bank switched]] \
-            ${prefix}_parasitic=[pico [dict get $bank parasitic]]]
+            ${prefix}_parasitic=[pico [dict get $bank parasitic]] \
+            ${prefix}_units=[dict get $bank units]]
     }
     foreach name $bridges {
         set bridge [dict get $result $name]
-        lappend lines [format ".param %-18s %s" \
+        lappend lines [format ".param %-18s %-21s %s" \
             ${name}_fixed=[pico [dict get $bridge fixed]] \
-            ${name}_switched=[pico [dict get $bridge switched]]]
+            ${name}_switched=[pico [dict get $bridge switched]] \
+            ${name}_units=[dict get $bridge units]]
     }
     set sizes {}
     dict for {name value} [dict get $result gm] {
         lappend sizes $name=[micro $value]
     }
     lappend lines ".param [join $sizes { }]"
+    lappend lines [format ".param cmfb_cross=%g" [dict get $result cmfb_cross]]
 
     # Write to a neighbour first, so a failed write leaves the old file whole
     set partial $path.partial

@@ -186,10 +186,10 @@ def test_header_names_script(param_file):
 
 
 def test_gm_cell_sizes(param):
-    assert param["g0"]      == pytest.approx(20.0e-6)
-    assert param["gm_wn"]   == pytest.approx(5.7e-6)
+    assert param["g0"]      == pytest.approx(22.0e-6)
+    assert param["gm_wn"]   == pytest.approx(6.3e-6)
     assert param["gm_ln"]   == pytest.approx(3.0e-6)
-    assert param["gm_wp"]   == pytest.approx(18.5e-6)
+    assert param["gm_wp"]   == pytest.approx(20.3e-6)
     assert param["gm_lp"]   == pytest.approx(3.0e-6)
     assert param["gm_cbal"] == pytest.approx(4.3e-6)
 
@@ -200,6 +200,21 @@ def test_switched_is_three_fixed_totals(param):
         assert param[f"{prefix}_switched"] == pytest.approx(3 * total, rel=1e-3)
     for name in ("c2", "c4"):
         assert param[f"{name}_switched"] == pytest.approx(3 * param[f"{name}_fixed"], rel=1e-3)
+
+
+def test_units_stay_below_largest_unit(param):
+    data = read_data(DATA)
+    for prefix in BANKS + ("c2", "c4"):
+        units = param[f"{prefix}_units"]
+        assert units == int(units) and units >= 1, prefix
+        total = param[f"{prefix}_fixed"] + param.get(f"{prefix}_parasitic", 0.0)
+        assert total / units <= data["unit_max"] * (1 + 1e-9), prefix
+        assert param[f"{prefix}_switched"] / (3 * units) <= data["unit_max"] * (1 + 1e-9), prefix
+        assert total / (units - 1) > data["unit_max"] if units > 1 else True, prefix
+
+
+def test_cmfb_cross_written(param):
+    assert param["cmfb_cross"] == pytest.approx(read_data(DATA)["cmfb_cross"])
 
 
 # Element outputs and inputs per node, counted from the twelve pairs
