@@ -28,29 +28,46 @@ set workdir  $env(SIGNOFF_DIR)
 set macro {netlist/ladder.param netlist/volgmlp_core.spice
            netlist/volgmlp.spice benches/fixture.spice}
 
-# One AC sweep at a code, returned as {freqs gains_db}; each code runs once.
-# A supply other than the corner's own is given as the second argument.
-proc sweep {code {supply ""}} {
+# One AC sweep at a code, returned as {freqs gains_db}; each sweep runs
+# once. The whole span is swept at 60 points a decade and the band from
+# 0.3 to 3 times the nominal cutoff at the given density, where the -1 dB
+# crossing and both notches lie. A supply other than the corner's own is
+# given as the third argument.
+proc sweep {code {density 1000} {supply ""}} {
     global range fnominal workdir macro
-    set name ac_code$code
+    set name ac_code${code}_d$density
     set params [dict create code $code range $range ac_in 1]
     if {$supply ne ""} {
         append name _vdd$supply
         dict set params vdd $supply
     }
-    set data [file join $workdir $name.txt]
-    if {[file exists $data]} {
-        return [trim::read_sweep $data]
+    set coarse [file join $workdir $name.coarse.txt]
+    set dense  [file join $workdir $name.dense.txt]
+    if {![file exists $dense]} {
+        set text [deck_head "volgmlp AC sweep, $name" $macro $params]
+        append text ".control\n"
+        append text "set num_threads=1\n"
+        append text "set wr_singlescale\n"
+        append text "ac dec 60 [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
+        append text "wrdata $coarse vdb(outp,outn)\n"
+        append text "ac dec $density [expr {$fnominal * 0.3}] [expr {$fnominal * 3.0}]\n"
+        append text "wrdata $dense vdb(outp,outn)\n"
+        append text ".endc\n.end\n"
+        run_deck $name $text
     }
-    set text [deck_head "volgmlp AC sweep, $name" $macro $params]
-    append text ".control\n"
-    append text "set num_threads=1\n"
-    append text "set wr_singlescale\n"
-    append text "ac dec 60 [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
-    append text "wrdata $data vdb(outp,outn)\n"
-    append text ".endc\n.end\n"
-    run_deck $name $text
-    return [trim::read_sweep $data]
+    lassign [trim::read_sweep $coarse] coarse_freqs coarse_gains
+    lassign [trim::read_sweep $dense]  dense_freqs  dense_gains
+    set low  [lindex $dense_freqs 0]
+    set high [lindex $dense_freqs end]
+    set points {}
+    foreach f $coarse_freqs g $coarse_gains {
+        if {$f < $low || $f > $high} { lappend points [list $f $g] }
+    }
+    foreach f $dense_freqs g $dense_gains {
+        lappend points [list $f $g]
+    }
+    set points [lsort -real -index 0 $points]
+    return [list [lmap point $points {lindex $point 0}] [lmap point $points {lindex $point 1}]]
 }
 
 proc cutoff {code} {
@@ -78,9 +95,29 @@ switch -- $mode {
     trim {
         lassign [sweep $code] freqs gains
         set figures [trim::measure $freqs $gains $fnominal]
-        foreach name {fc_err_pct ripple_db atten_db} {
+        lassign [trim::notches $freqs $gains [dict get $figures fc]] notch_1 notch_2
+        dict set figures notch_1_fc $notch_1
+        dict set figures notch_2_fc $notch_2
+        foreach name {fc_err_pct ripple_db atten_db notch_1_fc notch_2_fc} {
             puts [format "%s = %.4f" $name [dict get $figures $name]]
         }
+
+        # The same figures from a sweep of twice the density
+        lassign [sweep $code 2000] freqs gains
+        set doubled [trim::measure $freqs $gains $fnominal]
+        lassign [trim::notches $freqs $gains [dict get $doubled fc]] notch_1 notch_2
+        dict set doubled notch_1_fc $notch_1
+        dict set doubled notch_2_fc $notch_2
+        set shift_db 0.0
+        foreach name {ripple_db atten_db} {
+            set shift_db [expr {max($shift_db, abs([dict get $doubled $name] - [dict get $figures $name]))}]
+        }
+        set shift_pct [expr {abs([dict get $doubled fc_err_pct] - [dict get $figures fc_err_pct])}]
+        foreach name {notch_1_fc notch_2_fc} {
+            set shift_pct [expr {max($shift_pct, 100.0 * abs([dict get $doubled $name] / [dict get $figures $name] - 1.0))}]
+        }
+        puts [format "density_shift_db = %.4f" $shift_db]
+        puts [format "density_shift_pct = %.4f" $shift_pct]
     }
     thd {
         # Input scaled by the AC gain at fc/5, for 0.4 Vpp differential out
@@ -129,7 +166,7 @@ switch -- $mode {
         # the corner's own supply is kept while the supply moves.
         set worst 0.0
         foreach supply {3.0 3.3 3.6} {
-            lassign [sweep $code $supply] freqs gains
+            lassign [sweep $code 1000 $supply] freqs gains
             set error [dict get [trim::measure $freqs $gains $fnominal] fc_err_pct]
             puts [format "fc_err_pct_%sv = %.4f" [string map {. p} $supply] $error]
             if {abs($error) > abs($worst)} {

@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide trim 1.0
 
 namespace eval trim {
-    namespace export read_sweep measure search
+    namespace export read_sweep measure notches search
 
     variable min_points 20
     variable largest    1.7976931348623157e308
@@ -163,6 +163,46 @@ proc trim::measure {freqs gains fnominal} {
         ripple_db  $ripple \
         atten_db   $atten \
         dc_db      $dc]
+}
+
+# Transmission zeros between fc and 10 fc, in units of fc. A notch is a
+# local minimum at least 6 dB below the gain 5% to either side of it. Near a
+# zero, lossy or not, the squared magnitude is a parabola in frequency, so
+# each notch is placed at the vertex through the minimum and its neighbours.
+proc trim::notches {freqs gains fc} {
+    check_sweep trim::notches $freqs $gains
+    if {![finite $fc] || $fc <= 0} {
+        error "trim::notches: cutoff '$fc' is not a positive number"
+    }
+    set found {}
+    set last [expr {[llength $freqs] - 1}]
+    for {set i 1} {$i < $last} {incr i} {
+        set f [lindex $freqs $i]
+        if {$f <= $fc || $f >= 10.0 * $fc} { continue }
+        set g      [lindex $gains $i]
+        set before [lindex $gains [expr {$i - 1}]]
+        set after  [lindex $gains [expr {$i + 1}]]
+        if {!($g < $before && $g <= $after)} { continue }
+        if {[expr {1.05 * $f}] > [lindex $freqs end]} { continue }
+        set shoulder [expr {min([gain_at $freqs $gains [expr {$f / 1.05}]], \
+                                [gain_at $freqs $gains [expr {1.05 * $f}]])}]
+        if {$shoulder - $g < 6.0} { continue }
+
+        # Vertex of the parabola through the squared magnitudes
+        set x0 [lindex $freqs [expr {$i - 1}]]
+        set x2 [lindex $freqs [expr {$i + 1}]]
+        set y0 [expr {pow(10.0, $before / 10.0)}]
+        set y1 [expr {pow(10.0, $g / 10.0)}]
+        set y2 [expr {pow(10.0, $after / 10.0)}]
+        set numerator   [expr {($f - $x0)**2 * ($y1 - $y2) - ($f - $x2)**2 * ($y1 - $y0)}]
+        set denominator [expr {($f - $x0) * ($y1 - $y2) - ($f - $x2) * ($y1 - $y0)}]
+        set zero [expr {$f - 0.5 * $numerator / $denominator}]
+        lappend found [expr {$zero / $fc}]
+    }
+    if {[llength $found] != 2} {
+        error "trim::notches: [llength $found] notches between fc and 10 fc, expected 2"
+    }
+    return $found
 }
 
 # ============================================================================
