@@ -1,5 +1,5 @@
 * ============================================================================
-* stab_cm.sp -- loop gain of the five common-mode loops
+* stab_cm.sp -- return ratio of the five common-mode loops
 * ============================================================================
 .include netlist/ladder.param
 .include netlist/volgmlp_core.spice
@@ -68,58 +68,4 @@ xcore5     agnd agnd
 vinj5_p     c5_v5p  c5_s5p  dc 0 ac 1
 vinj5_n     c5_v5n  c5_s5n  dc 0 ac 1
 
-* A failed measure keeps its old value: phase_at_unity is preset so that a
-* loop with no unity crossing reads 0 deg of margin.
-.control
-set num_threads=1
-ac dec 20 1k 1g
-let pm_cm = vector(5)
-let loop = -(v(c1_v1p) + v(c1_v1n))/(v(c1_s1p) + v(c1_s1n))
-let loop_phase = cph(loop)*180/pi
-let loop_db = db(loop)
-let phase_at_unity = -180
-meas ac unity when loop_db=0 fall=last
-meas ac phase_at_unity find loop_phase at=unity
-let pm_cm[0] = 180 + phase_at_unity
-let pm_cm_v1_deg = pm_cm[0]
-print pm_cm_v1_deg
-let loop = -(v(c2_i2p) + v(c2_i2n))/(v(c2_s2p) + v(c2_s2n))
-let loop_phase = cph(loop)*180/pi
-let loop_db = db(loop)
-let phase_at_unity = -180
-meas ac unity when loop_db=0 fall=last
-meas ac phase_at_unity find loop_phase at=unity
-let pm_cm[1] = 180 + phase_at_unity
-let pm_cm_i2_deg = pm_cm[1]
-print pm_cm_i2_deg
-let loop = -(v(c3_v3p) + v(c3_v3n))/(v(c3_s3p) + v(c3_s3n))
-let loop_phase = cph(loop)*180/pi
-let loop_db = db(loop)
-let phase_at_unity = -180
-meas ac unity when loop_db=0 fall=last
-meas ac phase_at_unity find loop_phase at=unity
-let pm_cm[2] = 180 + phase_at_unity
-let pm_cm_v3_deg = pm_cm[2]
-print pm_cm_v3_deg
-let loop = -(v(c4_i4p) + v(c4_i4n))/(v(c4_s4p) + v(c4_s4n))
-let loop_phase = cph(loop)*180/pi
-let loop_db = db(loop)
-let phase_at_unity = -180
-meas ac unity when loop_db=0 fall=last
-meas ac phase_at_unity find loop_phase at=unity
-let pm_cm[3] = 180 + phase_at_unity
-let pm_cm_i4_deg = pm_cm[3]
-print pm_cm_i4_deg
-let loop = -(v(c5_v5p) + v(c5_v5n))/(v(c5_s5p) + v(c5_s5n))
-let loop_phase = cph(loop)*180/pi
-let loop_db = db(loop)
-let phase_at_unity = -180
-meas ac unity when loop_db=0 fall=last
-meas ac phase_at_unity find loop_phase at=unity
-let pm_cm[4] = 180 + phase_at_unity
-let pm_cm_v5_deg = pm_cm[4]
-print pm_cm_v5_deg
-let pm_cmfb_deg = vecmin(pm_cm)
-print pm_cmfb_deg
-.endc
-.end
+* The sweep and the return ratio of each loop are added by stab.tcl.

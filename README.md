@@ -93,7 +93,7 @@ recorded in doc/blocks.rst.
 | cells/ | leaf schematics and symbols (xschem); cells/dac.sch is written by cells/dac.tcl |
 | netlist/ | filter core and top level (hand-written SPICE); ladder.param is written by scripts/ladder.tcl |
 | design/ladder.dat | ladder prototype, scaling and parasitic estimates |
-| scripts/ | netlisting, ladder sizing and the trim routine (Tcl) |
+| scripts/ | netlisting, ladder sizing, the trim routine and loop margins (Tcl) |
 | benches/ | ngspice decks and command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest and tcltest suites, test inputs and planted faults |
