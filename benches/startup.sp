@@ -18,45 +18,116 @@
 +   v(xdut.i4p)={start*vdd} v(xdut.i4n)={start*vdd}
 +   v(xdut.v5p)={start*vdd} v(xdut.v5n)={start*vdd}
 
-* A failed measure keeps its old value, so last_out is preset to 1 s, and an
-* output still drifting near the end of the run counts as not settled.
 .control
 set num_threads=1
-* Supply ramp from zero, every node at VSS
-tran 50n 300u 0 50n uic
-let last_out = 1
-let error = abs(v(outp) - v(outp)[length(v(outp))-1]) + abs(v(outn) - v(outn)[length(v(outn))-1])
-meas tran last_out when error=0.01 cross=last
-meas tran late_p find v(outp) at=280u
-meas tran late_n find v(outn) at=280u
-let drift_ramp = abs(late_p - v(outp)[length(v(outp))-1]) + abs(late_n - v(outn)[length(v(outn))-1])
-set settle_ramp = "$&last_out"
-set drift_ramp  = "$&drift_ramp"
 
-* Full supply, state nodes released from VDD
-* The initial solution with the state nodes held at VDD converges only with
-* a firmer shunt on every node; 1 Gohm draws at most 3.6 nA.
-alterparam start=1
-alterparam ramp_time=0
-reset
-option rshunt=1e9
-tran 50n 300u 0 50n
-let last_out = 1
-let error = abs(v(outp) - v(outp)[length(v(outp))-1]) + abs(v(outn) - v(outn)[length(v(outn))-1])
-meas tran last_out when error=0.01 cross=last
-meas tran late_p find v(outp) at=280u
-meas tran late_n find v(outn) at=280u
-let drift_high = abs(late_p - v(outp)[length(v(outp))-1]) + abs(late_n - v(outn)[length(v(outn))-1])
+* ----------------------------------------------------------------------------
+* Bounds of the final state
+* ----------------------------------------------------------------------------
+* Output common mode from AGND, room of each VG line to its rail, and the
+* differential output, five sigmas of the 8 mV offset row.
+let cm_bound   = 0.05
+let rail_bound = 0.05
+let diff_bound = 0.04
 
-let settle = vector(2)
-let drift  = vector(2)
-let settle[0] = $settle_ramp
-let settle[1] = last_out
-let drift[0]  = $drift_ramp
-let drift[1]  = drift_high
-let settle_us = vecmax(settle)*1e6
-let drift_mv  = vecmax(drift)*1e3
+* Figures of each start, supply ramp first
+let settle   = vector(2) * 0
+let drift    = vector(2) * 0
+let wrong    = vector(2) * 0
+let out_cm   = vector(2) * 0
+let out_diff = vector(2) * 0
+let vgp_room = vector(2) * 0
+let vgn_room = vector(2) * 0
+let run      = 0
+
+while run < 2
+  if run eq 0
+    * Supply ramp from zero, every node at VSS
+    set start_name = "supply ramp"
+    tran 50n 300u 0 50n uic
+  else
+    * Full supply, state nodes released from VDD
+    * The initial solution with the state nodes held at VDD converges only
+    * with a firmer shunt on every node; 1 Gohm draws at most 3.6 nA.
+    set start_name = "nodes released high"
+    alterparam start=1
+    alterparam ramp_time=0
+    reset
+    option rshunt=1e9
+    tran 50n 300u 0 50n
+  end
+
+  * Settling against the final value
+  * A failed measure keeps its old value, so each is preset to a value that
+  * fails: 1 s of settling and outputs 1 kV off at 280 us.
+  let last = length(v(outp)) - 1
+  let last_out = 1
+  let late_p = 1e3
+  let late_n = 1e3
+  let error = abs(v(outp) - v(outp)[last]) + abs(v(outn) - v(outn)[last])
+  meas tran last_out when error=0.01 cross=last
+  meas tran late_p find v(outp) at=280u
+  meas tran late_n find v(outn) at=280u
+  let settle[run] = last_out
+  let drift[run] = abs(late_p - v(outp)[last]) + abs(late_n - v(outn)[last])
+
+  * Final state
+  let cm_end   = (v(outp)[last] + v(outn)[last]) / 2 - v(agnd)[last]
+  let diff_end = v(outp)[last] - v(outn)[last]
+  let vgp_end  = v(vdd)[last] - v(xdut.vgp)[last]
+  let vgn_end  = v(xdut.vgn)[last]
+  let out_cm[run]   = cm_end
+  let out_diff[run] = diff_end
+  let vgp_room[run] = vgp_end
+  let vgn_room[run] = vgn_end
+  let cm_mv   = 1000 * cm_end
+  let diff_mv = 1000 * diff_end
+  let vgp_mv  = 1000 * vgp_end
+  let vgn_mv  = 1000 * vgn_end
+  if abs(cm_end) > cm_bound
+    echo "wrong final state, $start_name: output common mode $&cm_mv mV from AGND, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if vgp_end < rail_bound
+    echo "wrong final state, $start_name: VGP $&vgp_mv mV from VDD, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if vgn_end < rail_bound
+    echo "wrong final state, $start_name: VGN $&vgn_mv mV from VSS, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if abs(diff_end) > diff_bound
+    echo "wrong final state, $start_name: differential output $&diff_mv mV, bound 40 mV"
+    let wrong[run] = 1
+  end
+  let run = run + 1
+end
+
+* ----------------------------------------------------------------------------
+* Worst of both starts
+* ----------------------------------------------------------------------------
+let settle_ramp_us   = 1e6 * settle[0]
+let settle_high_us   = 1e6 * settle[1]
+let out_cm_ramp_mv   = 1000 * out_cm[0]
+let out_cm_high_mv   = 1000 * out_cm[1]
+let out_diff_ramp_mv = 1000 * out_diff[0]
+let out_diff_high_mv = 1000 * out_diff[1]
+let vgp_room_ramp_mv = 1000 * vgp_room[0]
+let vgp_room_high_mv = 1000 * vgp_room[1]
+let vgn_room_ramp_mv = 1000 * vgn_room[0]
+let vgn_room_high_mv = 1000 * vgn_room[1]
+print settle_ramp_us settle_high_us out_cm_ramp_mv out_cm_high_mv
+print out_diff_ramp_mv out_diff_high_mv vgp_room_ramp_mv vgp_room_high_mv
+print vgn_room_ramp_mv vgn_room_high_mv
+
+let settle_us = vecmax(settle) * 1e6
+let drift_mv  = vecmax(drift) * 1e3
 if drift_mv > 2
+  echo "settle_us reads 1e6: the outputs still move $&drift_mv mV after 280 us"
+  let settle_us = 1e6
+end
+if vecmax(wrong) > 0
+  echo "settle_us reads 1e6: the final state is wrong"
   let settle_us = 1e6
 end
 print settle_us drift_mv
