@@ -69,6 +69,8 @@ if {[dict exists $found flat] && [dict get $found flat]} {
     puts "note: the cutoff does not move with the code; the figures are at code $code"
 } elseif {[dict get $found clipped]} {
     puts "note: the nominal cutoff lies outside the trim range; code $code is an end code"
+} elseif {[dict exists $found flat_top]} {
+    puts "note: the cutoff stops rising at code [dict get $found flat_top] or below (a VG line at its rail); code $code is the nearest code up to that flat top"
 }
 
 # ----------------------------------------------------------------------------

@@ -171,31 +171,55 @@ proc trim::measure {freqs gains fnominal} {
 
 # Runs one evaluation, caches it, and checks that the cutoff rises with
 # the code over every code evaluated so far.
-proc trim::evaluate_code {evaluate code cacheName} {
+proc trim::evaluate_code {evaluate code cacheName fnominal} {
     upvar 1 $cacheName cache
     if {[dict exists $cache $code]} {
         return [dict get $cache $code]
     }
-    remember $code [{*}$evaluate $code] cache
+    remember $code [{*}$evaluate $code] cache $fnominal
     return [dict get $cache $code]
 }
 
-proc trim::remember {code fc cacheName} {
+# Codes whose cutoff equals the highest code's, at or above the nominal
+# cutoff, form a flat top where the VG lines sit at their rails. Equal
+# cutoffs are allowed there only, so the search goes on below the top.
+proc trim::remember {code fc cacheName fnominal} {
     upvar 1 $cacheName cache
     if {![finite $fc] || $fc <= 0} {
         error "trim::search: code $code gave the cutoff '$fc', not a positive number"
     }
     dict set cache $code [expr {double($fc)}]
 
+    set codes [lsort -integer [dict keys $cache]]
+    set top [dict get $cache [lindex $codes end]]
     set previous_code {}
-    foreach known [lsort -integer [dict keys $cache]] {
+    foreach known $codes {
         set value [dict get $cache $known]
-        if {$previous_code ne "" && $value <= [dict get $cache $previous_code]} {
-            error [format "trim::search: cutoff does not rise with the code: %g Hz at code %d, %g Hz at code %d" \
-                [dict get $cache $previous_code] $previous_code $value $known]
+        if {$previous_code ne ""} {
+            set previous [dict get $cache $previous_code]
+            set flat_top [expr {$top >= $fnominal && [same $value $top] && [same $previous $top]}]
+            if {$value <= $previous && !$flat_top} {
+                error [format "trim::search: cutoff does not rise with the code: %g Hz at code %d, %g Hz at code %d" \
+                    $previous $previous_code $value $known]
+            }
         }
         set previous_code $known
     }
+}
+
+# Lowest evaluated code of a flat top below the highest code, or ""
+proc trim::flat_top {cache fnominal} {
+    set codes [lsort -integer [dict keys $cache]]
+    set top [dict get $cache [lindex $codes end]]
+    if {$top < $fnominal} { return "" }
+    set lowest ""
+    foreach known [lrange $codes 0 end-1] {
+        if {[same [dict get $cache $known] $top]} {
+            set lowest $known
+            break
+        }
+    }
+    return $lowest
 }
 
 proc trim::same {first second} {
@@ -215,7 +239,7 @@ proc trim::search {evaluate fnominal lo hi} {
     # Ends and middle within 0.01% of each other (a three-hundredth of one
     # code's 3% step) mean that the code has no hold on the cutoff at all
     # (a VG line on its rail), so the top code is returned and marked flat.
-    set f_lo [evaluate_code $evaluate $lo cache]
+    set f_lo [evaluate_code $evaluate $lo cache $fnominal]
     set f_hi [{*}$evaluate $hi]
     if {$hi - $lo > 1 && [finite $f_hi] && [same $f_hi $f_lo]} {
         set middle [expr {($lo + $hi) / 2}]
@@ -223,9 +247,9 @@ proc trim::search {evaluate fnominal lo hi} {
         if {[finite $f_middle] && [same $f_middle $f_lo]} {
             return [dict create code $hi fc $f_hi evaluations 3 clipped 1 flat 1]
         }
-        remember $middle $f_middle cache
+        remember $middle $f_middle cache $fnominal
     }
-    remember $hi $f_hi cache
+    remember $hi $f_hi cache $fnominal
     if {$fnominal <= $f_lo} {
         return [dict create code $lo fc $f_lo evaluations [dict size $cache] \
             clipped [expr {$fnominal < $f_lo}]]
@@ -234,12 +258,13 @@ proc trim::search {evaluate fnominal lo hi} {
         return [dict create code $hi fc $f_hi evaluations [dict size $cache] clipped 1]
     }
 
-    # Bisection holding fc(below) < fnominal <= fc(above)
+    # Bisection holding fc(below) < fnominal <= fc(above); on a flat top
+    # it moves below the top, to the rising part.
     set below $lo
     set above $hi
     while {$above - $below > 1} {
         set middle [expr {($below + $above) / 2}]
-        if {[evaluate_code $evaluate $middle cache] < $fnominal} {
+        if {[evaluate_code $evaluate $middle cache $fnominal] < $fnominal} {
             set below $middle
         } else {
             set above $middle
@@ -254,6 +279,11 @@ proc trim::search {evaluate fnominal lo hi} {
     } else {
         set code $below
     }
-    return [dict create code $code fc [dict get $cache $code] \
+    set result [dict create code $code fc [dict get $cache $code] \
         evaluations [dict size $cache] clipped 0]
+    set lowest [flat_top $cache $fnominal]
+    if {$lowest ne ""} {
+        dict set result flat_top $lowest
+    }
+    return $result
 }

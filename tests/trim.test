@@ -371,4 +371,96 @@ test search-3.5 {reversed code range} -body {
     trim::search $dac 1e6 63 0
 } -returnCodes error -match glob -result {*not an ordered pair*}
 
+# ============================================================================
+# trim::search, a flat top
+# ============================================================================
+
+# Cutoff of each code from a "code cutoff" table, # lines being comments
+proc read_codes {path} {
+    set handle [open $path r]
+    set table [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} { continue }
+        lassign $line code fc
+        dict set table $code $fc
+    }
+    close $handle
+    return $table
+}
+
+set flat_top [read_codes [file join $cases codes_flat_top.txt]]
+
+proc from_table {table code} {
+    dict get $table $code
+}
+
+# The flat top of the table turned by a fraction from code 24 to code 63
+proc tilted {table tilt code} {
+    set fc [dict get $table $code]
+    if {$code > 24} { set fc [expr {$fc * (1.0 + $tilt * ($code - 24) / 39.0)}] }
+    return $fc
+}
+
+# The table falling 1% a code above code 40
+proc falling_top {table code} {
+    set fc [dict get $table $code]
+    if {$code > 40} { set fc [expr {$fc * (1.0 - 0.01 * ($code - 40))}] }
+    return $fc
+}
+
+test search-4.1 {flat top above nominal: nearest code on the rising part} -body {
+    set result [trim::search [list from_table $flat_top] 1e6 0 63]
+    list [dict get $result code] [dict get $result clipped] [dict get $result flat_top] \
+        [expr {[dict get $result fc] == [dict get $flat_top 10]}]
+} -result {10 0 31 1}
+
+test search-4.2 {flat top: the nearest code over a range of nominals} -body {
+    set misses {}
+    foreach fnominal {0.76e6 0.9e6 1.0e6 1.2e6 1.3e6 1.385e6 1.3875e6 1.3879e6} {
+        set found [dict get [trim::search [list from_table $flat_top] $fnominal 0 63] code]
+        set best  [nearest_code [list from_table $flat_top] $fnominal 0 63]
+        if {$found != $best} { lappend misses "$fnominal: $found not $best" }
+    }
+    set misses
+} -result {}
+
+test search-4.3 {flat top falling by 0.005% to the top code} -body {
+    dict get [trim::search [list tilted $flat_top -5e-5] 1e6 0 63] code
+} -result 10
+
+test search-4.4 {flat top rising by 0.005% to the top code} -body {
+    dict get [trim::search [list tilted $flat_top 5e-5] 1e6 0 63] code
+} -result 10
+
+test search-4.5 {top falling by 0.1% is not flat} -body {
+    trim::search [list tilted $flat_top -1e-3] 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*code 63*}
+
+test search-4.6 {top that falls 1% a code above code 40} -body {
+    trim::search [list falling_top $flat_top] 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*}
+
+test search-4.7 {flat top below nominal: top code, clipped} -body {
+    set result [trim::search [list from_table $flat_top] 2e6 0 63]
+    list [dict get $result code] [dict get $result clipped] [dict exists $result flat]
+} -result {63 1 0}
+
+test search-4.8 {rising response: no flat top reported} -body {
+    dict exists [trim::search $dac 1e6 0 63] flat_top
+} -result 0
+
+test search-4.9 {flat top case equals what its generator writes} -body {
+    set folder [makeDirectory codes_case]
+    exec [info nameofexecutable] [file join $cases codes_flat_top.tcl] $folder
+    set handle [open [file join $cases codes_flat_top.txt]]
+    set committed [read $handle]
+    close $handle
+    set handle [open [file join $folder codes_flat_top.txt]]
+    set written [read $handle]
+    close $handle
+    expr {$committed eq $written}
+} -cleanup {
+    removeDirectory codes_case
+} -result 1
+
 cleanupTests
