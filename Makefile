@@ -5,8 +5,14 @@
 CELLS   := gm_cell cmfb cap_bank cap_bridge range_driver bias agnd_buffer \
            dac vgp_buffer vgn_buffer out_buffer
 CONFIG  := signoff/volgmlp.toml
-PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
+
+# The tests run in a virtual environment of their own unless PYTHON names
+# another interpreter.
+VENV        := build/venv
+PYTHON      ?= $(VENV)/bin/python
+BASE_PYTHON ?= python3
+PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -40,7 +46,16 @@ ladder: design/ladder.dat scripts/ladder.tcl
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: all
+# pip keeps its cache under build/, so the set-up works with an empty HOME.
+# The environment is rebuilt whenever the Makefile, and so PACKAGES, changes.
+$(VENV)/installed: Makefile
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	PIP_CACHE_DIR=$(CURDIR)/build/pip-cache $(VENV)/bin/python -m pip install -q \
+	  --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+test: all $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/all.tcl
 

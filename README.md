@@ -66,7 +66,7 @@ marked model or extracted.
 ## 3 Use
 
 The project needs the kit ihp-sg13g2 under `PDK_ROOT`, ngspice, xschem,
-Tcl 8.6, Python 3 with numpy, scipy and pytest, and the sign-off command
+Tcl 8.6, Python 3 with its venv module, and the sign-off command
 `signoff`. `signoff` is the project's sign-off: the last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -81,6 +81,13 @@ The tests, the test command that CI runs (unit tests of the scripts, then
 `signoff run` on each configuration in signoff/, whole):
 
     make check
+
+The first `make check` or `make test` builds the tests' own Python
+environment in build/venv, with pinned numpy, scipy and pytest from PyPI,
+so it needs a network connection once. It keeps pip's cache under build/
+and works with an empty HOME. `make check PYTHON=/path/to/python` uses
+another interpreter that already has these packages, and `BASE_PYTHON`
+names the interpreter that builds the environment (default `python3`).
 
 `make blocks` runs the block benches at the three corners, and
 `make crossings` the trim at 125 C, outside sign-off; their figures are
