@@ -19,17 +19,23 @@ proc read_deck {deck} {
 # ----------------------------------------------------------------------------
 # Buffers
 # ----------------------------------------------------------------------------
-# Each deck opens its loop in its own way; see the deck.
+# Each deck opens its loop in its own way; see the deck. The VG buffers
+# are taken at the taps of code 0 and code 63, or where a line cannot
+# regulate at a code's tap, at the highest tap below it that regulates.
 set loops {
-    stab_vgp   pm_vgp_deg
-    stab_vgn   pm_vgn_deg
+    stab_vgp   {vsp_code0_v vsp_code63_v vsp_used_code0_v vsp_used_code63_v
+                pm_vgp_code0_deg pm_vgp_code63_deg pm_vgp_deg}
+    stab_vgn   {vsn_code0_v vsn_code63_v vsn_used_code0_v vsn_used_code63_v
+                pm_vgn_code0_deg pm_vgn_code63_deg pm_vgn_deg}
     stab_agnd  pm_agnd_deg
     stab_out   pm_out_deg
 }
 
-foreach {deck figure} $loops {
+foreach {deck figures} $loops {
     set output [run_deck $deck "[deck_head $deck {} {}][read_deck $deck]"]
-    puts [format "%s = %.3f" $figure [printed $output $figure]]
+    foreach figure $figures {
+        puts [format "%s = %.4f" $figure [printed $output $figure]]
+    }
 }
 
 # ----------------------------------------------------------------------------

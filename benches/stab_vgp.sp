@@ -1,10 +1,10 @@
 * ==========================================================================
-* stab_vgp.sp -- loop gain of the VGP line buffer
+* stab_vgp.sp -- loop gain of the VGP line buffer at both end codes
 * ==========================================================================
 
 .include netlist/ladder.param
 
-.param vs = 0.18
+.param vs = 0.3
 
 * --------------------------------------------------------------------------
 * Supplies, analog ground and the DAC tap
@@ -23,6 +23,13 @@ Rtap     vsp_src  vsp      20k
 
 Ibias    vdd      ibias    10u
 Xbias    ibias    nb       pb     vdd   0     bias
+
+* --------------------------------------------------------------------------
+* DAC at both end codes, for the corner's own taps
+* --------------------------------------------------------------------------
+
+Xcode0   0   0   0   0   0   0   agnd vsp_code0  vsn_code0  nb pb vdd 0 dac
+Xcode63  vdd vdd vdd vdd vdd vdd agnd vsp_code63 vsn_code63 nb pb vdd 0 dac
 
 * --------------------------------------------------------------------------
 * Loop broken at the sense diode, in two copies
@@ -47,35 +54,105 @@ Cline_r  vgp_return 0      3p
 .control
 set num_threads=1
 
-* Operating point that regulates
-let vs_loop = 0
+* --------------------------------------------------------------------------
+* Taps of code 0 and code 63
+* --------------------------------------------------------------------------
+* A line that cannot regulate at a code's tap (VGP within 50 mV of VDD) is
+* taken at the highest tap below it that regulates, where it leaves the
+* rail. The search floor lies below AGND, because at ss_cold the line
+* regulates only with the tap under AGND.
+let room_bound = 0.05
+let tap_floor  = -0.3
+let taps   = vector(2) * 0
+let used   = vector(2) * 0
+let margin = vector(2) * 0
+let gain   = vector(2) * 0
+let room   = vector(2) * 0
+let lost   = vector(2) * 0
+let unity  = vector(2) * 0
+let index  = 0
+let vs_try = 0
+let low    = 0
+let high   = 0
+let middle = 0
+let round  = 0
 let vs_rail = 0
-let tries = 0
+
 op
+let taps[0] = v(vsp_code0) - v(agnd)
+let taps[1] = v(vsp_code63) - v(agnd)
 let vs_rail = v(vdd) / 2 - 0.1
-let vs_loop = v(vsp) - v(agnd)
-while (v(vdd) - v(vgp_forward) < 0.1) & (tries < 6)
-  let vs_loop = vs_loop - 0.1
-  alterparam vs = $&vs_loop
+
+while index < 2
+  * Operating point that regulates
+  let vs_try = taps[index]
+  alterparam vs = $&vs_try
   reset
   op
-  let tries = tries + 1
-end
-let vgp_v = v(vgp_forward)
-let idd_ua = 1e6 * i(Vbuffer)
-let vs_loop = v(vsp) - v(agnd)
-print vs_loop vgp_v idd_ua
+  if v(vdd) - v(vgp_forward) < room_bound
+    let low = tap_floor
+    let high = vs_try
+    let round = 0
+    while round < 10
+      let middle = (low + high) / 2
+      alterparam vs = $&middle
+      reset
+      op
+      if v(vdd) - v(vgp_forward) < room_bound
+        let high = middle
+      else
+        let low = middle
+      end
+      let round = round + 1
+    end
+    alterparam vs = $&low
+    reset
+    op
+  end
+  let used[index] = v(vsp) - v(agnd)
+  let room[index] = v(vdd) - v(vgp_forward)
+  if room[index] < room_bound
+    echo "VGP regulates at no tap down to the floor; its margin reads 0"
+    let lost[index] = 1
+  end
 
-* Loop gain
-ac dec 40 10 100Meg
-let loop = -v(vgp_forward) * v(xreturn.sense)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_db=0
-meas ac phase_deg find loop_deg when loop_db=0
-let loop_dc_db = loop_db[0]
-let pm_vgp_deg = 180 + phase_deg
-print loop_dc_db ugf_hz pm_vgp_deg
+  * Loop gain
+  * A failed measure keeps its old value, so each is preset to fail.
+  ac dec 40 10 100Meg
+  let loop = -v(vgp_forward) * v(xreturn.sense)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let ugf_hz = 0
+  let phase_deg = -180
+  meas ac ugf_hz when loop_db=0
+  meas ac phase_deg find loop_deg when loop_db=0
+  let gain[index] = loop_db[0]
+  let unity[index] = ugf_hz
+  let margin[index] = (180 + phase_deg) * (1 - lost[index])
+  let index = index + 1
+end
+
+* --------------------------------------------------------------------------
+* Margins
+* --------------------------------------------------------------------------
+let vsp_code0_v        = taps[0]
+let vsp_code63_v       = taps[1]
+let vsp_used_code0_v   = used[0]
+let vsp_used_code63_v  = used[1]
+let vgp_room_code0_mv  = 1000 * room[0]
+let vgp_room_code63_mv = 1000 * room[1]
+let loop_dc_vgp_code0_db  = gain[0]
+let loop_dc_vgp_code63_db = gain[1]
+let ugf_vgp_code0_hz      = unity[0]
+let ugf_vgp_code63_hz     = unity[1]
+let pm_vgp_code0_deg      = margin[0]
+let pm_vgp_code63_deg     = margin[1]
+print vsp_code0_v vsp_code63_v vsp_used_code0_v vsp_used_code63_v
+print vgp_room_code0_mv vgp_room_code63_mv
+print loop_dc_vgp_code0_db loop_dc_vgp_code63_db ugf_vgp_code0_hz ugf_vgp_code63_hz
+print pm_vgp_code0_deg pm_vgp_code63_deg
+let pm_vgp_deg = vecmin(margin)
+print pm_vgp_deg
 
 * Dropout with the tap 0.1 V inside the rail
 alterparam vs = $&vs_rail
