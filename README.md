@@ -66,7 +66,7 @@ marked model or extracted.
 ## 3 Use
 
 The project needs the kit ihp-sg13g2 under `PDK_ROOT`, ngspice, xschem,
-Tcl 8.6, Python 3 with numpy, scipy and pytest, and the sign-off command
+Tcl 8.6, Python 3 with its venv module, and the sign-off command
 `signoff`. `signoff` is the project's sign-off: the last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -82,6 +82,13 @@ The tests, the test command that CI runs (unit tests of the scripts, then
 
     make check
 
+The first `make check` or `make test` builds the tests' own Python
+environment in build/venv, with pinned numpy, scipy and pytest from PyPI,
+so it needs a network connection once. It keeps pip's cache under build/
+and works with an empty HOME. `make check PYTHON=/path/to/python` uses
+another interpreter that already has these packages, and `BASE_PYTHON`
+names the interpreter that builds the environment (default `python3`).
+
 `make blocks` runs the block benches at the three corners, and
 `make crossings` the trim at 125 C, outside sign-off; their figures are
 recorded in doc/blocks.rst.
@@ -93,7 +100,7 @@ recorded in doc/blocks.rst.
 | cells/ | leaf schematics and symbols (xschem); cells/dac.sch is written by cells/dac.tcl |
 | netlist/ | filter core and top level (hand-written SPICE); ladder.param is written by scripts/ladder.tcl |
 | design/ladder.dat | ladder prototype, scaling and parasitic estimates |
-| scripts/ | netlisting, ladder sizing and the trim routine (Tcl) |
+| scripts/ | netlisting, ladder sizing, the trim routine and loop margins (Tcl) |
 | benches/ | ngspice decks and command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest and tcltest suites, test inputs and planted faults |
