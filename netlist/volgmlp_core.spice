@@ -9,8 +9,37 @@
 * The state nodes and the sense inputs of the five common-mode loops are
 * ports. The top level ties each sense pair to its node pair, and the
 * stability bench opens one loop at a time there.
+*
+* volgmlp_core_cells holds every device that the layout draws and is the
+* source of the core's LVS netlist. volgmlp_core adds the estimated wire
+* loads, which an extracted layout replaces.
 
 .subckt volgmlp_core INP INN
++ V1P V1N I2P I2N V3P V3N I4P I4N V5P V5N
++ S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N
++ VGP VGN AGND RANGE_H RANGE_L VDD VSS
+xcells      INP INN
++           V1P V1N I2P I2N V3P V3N I4P I4N V5P V5N
++           S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N
++           VGP VGN AGND RANGE_H RANGE_L VDD VSS  volgmlp_core_cells
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cw_v1p      V1P  VSS  c_wire
+cw_v1n      V1N  VSS  c_wire
+cw_i2p      I2P  VSS  c_wire
+cw_i2n      I2N  VSS  c_wire
+cw_v3p      V3P  VSS  c_wire
+cw_v3n      V3N  VSS  c_wire
+cw_i4p      I4P  VSS  c_wire
+cw_i4n      I4N  VSS  c_wire
+cw_v5p      V5P  VSS  c_wire
+cw_v5n      V5N  VSS  c_wire
+
+.ends volgmlp_core
+
+.subckt volgmlp_core_cells INP INN
 + V1P V1N I2P I2N V3P V3N I4P I4N V5P V5N
 + S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N
 + VGP VGN AGND RANGE_H RANGE_L VDD VSS
@@ -86,18 +115,4 @@ xc2_n       V1N  V3N  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c2_fixed s
 xc4_p       V3P  V5P  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c4_fixed switched=c4_switched units=c4_units
 xc4_n       V3N  V5N  RANGE_H RANGE_L AGND VDD VSS  cap_bridge  fixed=c4_fixed switched=c4_switched units=c4_units
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_v1p      V1P  VSS  c_wire
-cw_v1n      V1N  VSS  c_wire
-cw_i2p      I2P  VSS  c_wire
-cw_i2n      I2N  VSS  c_wire
-cw_v3p      V3P  VSS  c_wire
-cw_v3n      V3N  VSS  c_wire
-cw_i4p      I4P  VSS  c_wire
-cw_i4n      I4N  VSS  c_wire
-cw_v5p      V5P  VSS  c_wire
-cw_v5n      V5N  VSS  c_wire
-
-.ends volgmlp_core
+.ends volgmlp_core_cells
