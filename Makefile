@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ff_hot
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings clean
+.PHONY: all netlist ladder test signoff check main blocks crossings layout clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -34,6 +34,24 @@ build/dac.sch: cells/dac.tcl
 	mkdir -p build
 	tclsh cells/dac.tcl $@
 
+# ----------------------------------------------------------------------------
+# Drawn core: layout and its LVS netlist
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_SOURCES := netlist/ladder.param netlist/volgmlp_core.spice scripts/spice.tcl \
+                build/xschem/gm_cell.spice build/xschem/cmfb.spice \
+                build/xschem/cap_bank.spice build/xschem/cap_bridge.spice
+
+layout: build/gds/volgmlp_core.gds build/lvs/volgmlp_core.spice
+
+build/gds/volgmlp_core.gds: layout/volgmlp_core.tcl $(CORE_SOURCES)
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/volgmlp_core.tcl </dev/null
+	test -s $@
+
+build/lvs/volgmlp_core.spice: scripts/core_lvs.tcl $(CORE_SOURCES)
+	tclsh scripts/core_lvs.tcl $@
+
 ladder: design/ladder.dat scripts/ladder.tcl
 	tclsh scripts/ladder.tcl design/ladder.dat netlist/ladder.param
 
@@ -46,7 +64,7 @@ test: all
 
 # Every configuration in signoff/ is run whole; the last line of each run
 # is its verdict.
-signoff: all
+signoff: all layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
