@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ff_hot
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings layout clean
+.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs core-wells clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -51,6 +51,27 @@ build/gds/volgmlp_core.gds: layout/volgmlp_core.tcl $(CORE_SOURCES)
 
 build/lvs/volgmlp_core.spice: scripts/core_lvs.tcl $(CORE_SOURCES)
 	tclsh scripts/core_lvs.tcl $@
+
+# Stand-ins for what signoff cannot check: the kit's KLayout LVS against
+# the schematic with its isolboxes, and the core bench at tt on Magic's
+# extraction plus one isolbox per drawn well.
+KLAYOUT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+PYTHON_EXE  ?= python3
+
+build/lvs_wells/volgmlp_core.spice: scripts/core_lvs.tcl $(CORE_SOURCES)
+	tclsh scripts/core_lvs.tcl $@ wells
+
+core-klayout-lvs: layout build/lvs_wells/volgmlp_core.spice
+	rm -rf build/klayout_lvs
+	$(PYTHON_EXE) $(KLAYOUT_LVS) --layout=build/gds/volgmlp_core.gds \
+	  --netlist=build/lvs_wells/volgmlp_core.spice --topcell=volgmlp_core \
+	  --run_dir=build/klayout_lvs
+
+core-wells: layout
+	signoff extract signoff/volgmlp_core.toml volgmlp_core
+	tclsh scripts/core_wells.tcl build/extracted/volgmlp_core.spice \
+	  build/layout/wells.txt build/wells/volgmlp_core.spice
+	tclsh benches/core_wells.tcl build/wells/volgmlp_core.spice build/wells
 
 ladder: design/ladder.dat scripts/ladder.tcl
 	tclsh scripts/ladder.tcl design/ladder.dat netlist/ladder.param

@@ -333,6 +333,7 @@ proc composite {wn ln wp lp cbal} {
     vwire metal4 $x_vss [expr {$my0 + 0.5}] $top 0.4
 
     set composites($key) [dict create cell $name width [expr {$tw + 2 * $composite_margin}] \
+        ring [list [expr {$th + 1.61}] [expr {$tw + 1.61}]] \
         height [expr {$th + 2 * $composite_margin}] x0 [expr {-$composite_margin}] \
         y0 [expr {-$composite_margin}] \
         stubs [dict create ndrain $x_ndrain ngate $x_ngate pdrain $x_pdrain pgate $x_pgate vss $x_vss]]
@@ -926,6 +927,7 @@ dict for {key pair} $pairs {
         [expr {max($w2, $w4)}] [expr {max($l2, $l4)}]] {expr {max($old, $new)}}]
 }
 set quads {}
+set wells {}
 set composite ""
 foreach key [dict keys $pairs] {
     set pair [dict get $pairs $key]
@@ -960,6 +962,7 @@ for {set index 0} {$index < [llength $quads]} {incr index} {
     set x [expr {$x_quads + $column * $column_pitch}]
     set y [expr {$gm_top - ($row + 1) * $quad_height}]
     set drawn [draw_quad $pair [dict get $pair composite] $x $y $row $gm_end]
+    lappend wells {*}[lrepeat 4 [dict get $pair composite ring]]
     dict lappend gm lines {*}[dict get $drawn lines]
     if {$column == 0} {
         dict for {net ys} [dict get $drawn rails] {
@@ -1117,4 +1120,12 @@ puts [format "volgmlp_core: MIM area %.0f um2 without dummies (banks and bridges
     [expr {$plates + $balance}] $plates $balance [expr {$plates + $balance + $dummy}]]
 writeall force
 gds write [file join $build_gds volgmlp_core.gds]
+
+# Outer size of each drawn isolation well (height, width), for the
+# well junctions that the simulated stand-in adds
+set handle [open [file join $build_mag wells.txt] w]
+foreach ring $wells {
+    puts $handle [format "%.3f %.3f" {*}$ring]
+}
+close $handle
 quit -noprompt

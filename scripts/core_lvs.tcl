@@ -3,16 +3,20 @@
 # core_lvs.tcl -- flat LVS netlist of the drawn filter core
 # ============================================================================
 #
-# Usage: tclsh scripts/core_lvs.tcl OUTPUT
+# Usage: tclsh scripts/core_lvs.tcl OUTPUT ?wells?
+#
+# With "wells" the isolbox of each composite is kept, for the kit's
+# KLayout LVS; signoff's LVS has no such device.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh scripts/core_lvs.tcl OUTPUT"
+if {[llength $argv] ni {1 2} || ([llength $argv] == 2 && [lindex $argv 1] ne "wells")} {
+    puts stderr "usage: tclsh scripts/core_lvs.tcl OUTPUT ?wells?"
     exit 1
 }
 set output [lindex $argv 0]
+set wells  [expr {[llength $argv] == 2}]
 
 # ----------------------------------------------------------------------------
 # Core and its leaves
@@ -25,8 +29,7 @@ lappend sources [file join $root netlist volgmlp_core.spice]
 set library [spice::load $sources]
 set ports [dict get $library subckts volgmlp_core_cells ports]
 
-# The isolbox is left out: signoff's LVS has no such device.
-set devices [spice::flatten $library volgmlp_core_cells {isolbox}]
+set devices [spice::flatten $library volgmlp_core_cells [expr {$wells ? {} : {isolbox}}]]
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -52,6 +55,11 @@ foreach device $devices {
                 [join [dict get $device nets]] $model \
                 [micron [dict get $params w]] [micron [dict get $params l]] \
                 [expr {int([dict get $params m])}]]
+        }
+        isolbox {
+            lappend lines [format "%-28s %s %s w=%s l=%s" $name \
+                [join [dict get $device nets]] $model \
+                [micron [dict get $params w]] [micron [dict get $params l]]]
         }
         default {
             puts stderr "core_lvs.tcl: [dict get $device path] is a $model, which the layout does not draw"
