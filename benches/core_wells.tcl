@@ -5,10 +5,10 @@
 #
 # Usage: tclsh benches/core_wells.tcl NETLIST OUTDIR
 #
-# Runs benches/core.tcl at the typical corner (3.3 V, 27 C) in both ranges
-# on a netlist that signoff refuses as an extraction (it holds isolbox
-# devices), with a model header of the kit's typical libraries and the
-# kit's .spiceinit, which loads the compiled MOS models.
+# Runs benches/core.tcl at the three corners of the core's specification
+# in both ranges on a netlist that signoff refuses as an extraction (it
+# holds isolbox devices), with a model header of the kit's corner
+# libraries and the kit's .spiceinit, which loads the compiled MOS models.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[llength $argv] != 2} {
@@ -33,34 +33,45 @@ if {![file readable $init]} {
     exit 1
 }
 
-foreach range {0 1} {
-    set dir [file normalize [file join $outdir tt_range_$range]]
-    file delete -force $dir
-    file mkdir $dir
-    set header [file join $dir header.spice]
-    set handle [open $header w]
-    puts $handle "* tt range=$range"
-    foreach {lib section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
-                           cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
-        puts $handle ".lib [file join $models $lib] $section"
-    }
-    puts $handle ".option seed=1 gear reltol=1e-4 rshunt=1e12"
-    puts $handle ".temp 27"
-    puts $handle ".param vdd=3.3"
-    puts $handle ".param range=$range"
-    close $handle
-    set env(SIGNOFF_HEADER)  $header
-    set env(SIGNOFF_NETLIST) $netlist
-    set env(SIGNOFF_DIR)     $dir
-    set env(SIGNOFF_RANGE)   $range
-    set env(SIGNOFF_VDD)     3.3
-    file copy $init [file join $dir .spiceinit]
-    cd $dir
-    if {[catch {exec tclsh [file join $root benches core.tcl] 2>@1} output]} {
-        puts stderr "core_wells.tcl: the core bench failed in range $range: $output"
-        exit 1
-    }
-    foreach line [split $output \n] {
-        puts "tt range=$range: $line"
+# Corner: process, supply, temperature, passives
+set corners {
+    tt      {tt 3.3  27 typ}
+    ss_cold {ss 3.0 -40 wcs}
+    ff_hot  {ff 3.6 125 bcs}
+}
+
+dict for {corner values} $corners {
+    lassign $values process vdd temp passives
+    foreach range {0 1} {
+        set dir [file normalize [file join $outdir ${corner}_range_$range]]
+        file delete -force $dir
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set handle [open $header w]
+        puts $handle "* $corner range=$range"
+        foreach {lib section} [list cornerMOSlv.lib mos_$process cornerMOShv.lib mos_$process \
+                                    cornerRES.lib res_$passives cornerCAP.lib cap_$passives \
+                                    cornerHBT.lib hbt_$passives cornerDIO.lib dio_$process] {
+            puts $handle ".lib [file join $models $lib] $section"
+        }
+        puts $handle ".option seed=1 gear reltol=1e-4 rshunt=1e12"
+        puts $handle ".temp $temp"
+        puts $handle ".param vdd=$vdd"
+        puts $handle ".param range=$range"
+        close $handle
+        set env(SIGNOFF_HEADER)  $header
+        set env(SIGNOFF_NETLIST) $netlist
+        set env(SIGNOFF_DIR)     $dir
+        set env(SIGNOFF_RANGE)   $range
+        set env(SIGNOFF_VDD)     $vdd
+        file copy $init [file join $dir .spiceinit]
+        cd $dir
+        if {[catch {exec tclsh [file join $root benches core.tcl] 2>@1} output]} {
+            puts stderr "core_wells.tcl: the core bench failed at $corner in range $range: $output"
+            exit 1
+        }
+        foreach line [split $output \n] {
+            puts "$corner range=$range: $line"
+        }
     }
 }
