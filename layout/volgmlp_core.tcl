@@ -226,16 +226,6 @@ proc place_origin {cell x y {orientation 0}} {
     getcell $cell child 0 0 parent [grid $x] [grid $y] $orientation
 }
 
-# Bounding box of a cell in microns
-proc bounds {cell} {
-    set parent [cellname list window]
-    load $cell
-    select top cell
-    set values [box values]
-    load $parent
-    return $values
-}
-
 # Labelled point on a metal
 proc pin {layer x y name} {
     square $layer $x $y 0.1
@@ -368,7 +358,7 @@ proc quad_geometry {composite} {
 
 # Draws one quad with its lower left at (x, y); returns the spine lines
 # as a list of {net x y_low}.
-proc draw_quad {pair composite x y row row_x1} {
+proc draw_quad {pair composite x y row} {
     global pitch_track band_top_height band_bottom_height quad_rows
     set geometry [quad_geometry $composite]
     set cw [dict get $composite width]
@@ -895,11 +885,8 @@ foreach block $blocks {
     set device_width [expr {max($device_width, [switch_row_width $block])}]
 }
 set x_drop0 [expr {$x_devices + $device_width + 2.0}]
-set drops_per_shelf 0
-foreach block $blocks {
-    set drops_per_shelf [expr {$drops_per_shelf + ([dict get $block kind] eq "cap_bank" ? 1 : 2)}]
-}
-set drops_per_shelf [expr {min($drops_per_shelf, 3 * 2)}]
+# A shelf holds at most one bridge (two switch nets) and two banks.
+set drops_per_shelf 4
 set field_nets {}
 foreach block $blocks {
     foreach key {fixed_top fixed_bottom switched_top switched_bottom} {
@@ -961,7 +948,7 @@ for {set index 0} {$index < [llength $quads]} {incr index} {
     set pair [lindex $quads $index]
     set x [expr {$x_quads + $column * $column_pitch}]
     set y [expr {$gm_top - ($row + 1) * $quad_height}]
-    set drawn [draw_quad $pair [dict get $pair composite] $x $y $row $gm_end]
+    set drawn [draw_quad $pair [dict get $pair composite] $x $y $row]
     lappend wells {*}[lrepeat 4 [dict get $pair composite ring]]
     dict lappend gm lines {*}[dict get $drawn lines]
     if {$column == 0} {
