@@ -66,6 +66,8 @@ core-klayout-lvs: layout build/lvs_wells/volgmlp_core.spice
 	$(PYTHON_EXE) $(KLAYOUT_LVS) --layout=build/gds/volgmlp_core.gds \
 	  --netlist=build/lvs_wells/volgmlp_core.spice --topcell=volgmlp_core \
 	  --run_dir=build/klayout_lvs
+	# The kit's script exits 0 on a mismatch, so its verdict line is read.
+	grep -q "Congratulations! Netlists match." build/klayout_lvs/volgmlp_core.log
 
 core-wells: layout
 	signoff extract signoff/volgmlp_core.toml volgmlp_core
