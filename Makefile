@@ -16,7 +16,7 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings clean
+.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs core-wells clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -40,6 +40,47 @@ build/dac.sch: cells/dac.tcl
 	mkdir -p build
 	tclsh cells/dac.tcl $@
 
+# ----------------------------------------------------------------------------
+# Drawn core: layout and its LVS netlist
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_SOURCES := netlist/ladder.param netlist/volgmlp_core.spice scripts/spice.tcl \
+                build/xschem/gm_cell.spice build/xschem/cmfb.spice \
+                build/xschem/cap_bank.spice build/xschem/cap_bridge.spice
+
+layout: build/gds/volgmlp_core.gds build/lvs/volgmlp_core.spice
+
+build/gds/volgmlp_core.gds: layout/volgmlp_core.tcl $(CORE_SOURCES)
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/volgmlp_core.tcl </dev/null
+	test -s $@
+
+build/lvs/volgmlp_core.spice: scripts/core_lvs.tcl $(CORE_SOURCES)
+	tclsh scripts/core_lvs.tcl $@
+
+# Stand-ins for what signoff cannot check: the kit's KLayout LVS against
+# the schematic with its isolboxes, and the core bench at tt on Magic's
+# extraction plus one isolbox per drawn well.
+KLAYOUT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+PYTHON_EXE  ?= python3
+
+build/lvs_wells/volgmlp_core.spice: scripts/core_lvs.tcl $(CORE_SOURCES)
+	tclsh scripts/core_lvs.tcl $@ wells
+
+core-klayout-lvs: layout build/lvs_wells/volgmlp_core.spice
+	rm -rf build/klayout_lvs
+	$(PYTHON_EXE) $(KLAYOUT_LVS) --layout=build/gds/volgmlp_core.gds \
+	  --netlist=build/lvs_wells/volgmlp_core.spice --topcell=volgmlp_core \
+	  --run_dir=build/klayout_lvs
+	# The kit's script exits 0 on a mismatch, so its verdict line is read.
+	grep -q "Congratulations! Netlists match." build/klayout_lvs/volgmlp_core.log
+
+core-wells: layout
+	signoff extract signoff/volgmlp_core.toml volgmlp_core
+	tclsh scripts/core_wells.tcl build/extracted/volgmlp_core.spice \
+	  build/layout/wells.txt build/wells/volgmlp_core.spice
+	tclsh benches/core_wells.tcl build/wells/volgmlp_core.spice build/wells
+
 ladder: design/ladder.dat scripts/ladder.tcl
 	tclsh scripts/ladder.tcl design/ladder.dat netlist/ladder.param
 
@@ -61,7 +102,7 @@ test: all $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 # Every configuration in signoff/ is run whole; the last line of each run
 # is its verdict.
-signoff: all
+signoff: all layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
