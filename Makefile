@@ -75,10 +75,13 @@ core-klayout-lvs: layout build/lvs_wells/volgmlp_core.spice
 	# The kit's script exits 0 on a mismatch, so its verdict line is read.
 	grep -q "Congratulations! Netlists match." build/klayout_lvs/volgmlp_core.log
 
-core-wells: layout
+build/wells/volgmlp_core.spice: build/gds/volgmlp_core.gds build/lvs/volgmlp_core.spice \
+                                scripts/core_wells.tcl
 	signoff extract signoff/volgmlp_core.toml volgmlp_core
 	tclsh scripts/core_wells.tcl build/extracted/volgmlp_core.spice \
-	  build/layout/wells.txt build/wells/volgmlp_core.spice
+	  build/layout/wells.txt $@
+
+core-wells: build/wells/volgmlp_core.spice
 	tclsh benches/core_wells.tcl build/wells/volgmlp_core.spice build/wells
 
 ladder: design/ladder.dat scripts/ladder.tcl
@@ -102,7 +105,7 @@ test: all $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 # Every configuration in signoff/ is run whole; the last line of each run
 # is its verdict.
-signoff: all layout
+signoff: all layout build/wells/volgmlp_core.spice
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -113,7 +116,7 @@ check: test signoff
 # ----------------------------------------------------------------------------
 # Typical-corner runs of the main function
 # ----------------------------------------------------------------------------
-main: all
+main: all layout
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) reject --corner tt
 

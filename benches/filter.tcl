@@ -81,6 +81,7 @@ proc cutoff {code} {
 # ----------------------------------------------------------------------------
 # Trim search
 # ----------------------------------------------------------------------------
+report_core
 set found [trim::search cutoff $fnominal 0 63]
 set code  [dict get $found code]
 puts "code = $code"

@@ -8,13 +8,19 @@ source [file join $root scripts loop.tcl]
 source [file join $root benches deck.tcl]
 require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 
+# The schematic of the core is left out where the cells hold its extraction
 proc read_deck {deck} {
     global root
     set handle [open [file join $root benches $deck.sp] r]
     set body [read $handle]
     close $handle
+    if {[extracted_core] ne ""} {
+        regsub -all -line {^\.include netlist/volgmlp_core\.spice$} $body "" body
+    }
     return $body
 }
+
+report_core
 
 # ----------------------------------------------------------------------------
 # Buffers
