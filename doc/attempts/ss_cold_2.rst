@@ -16,8 +16,9 @@ buffers follow the same widths, so the trim still tracks.
 2 Run
 =====
 
-The trim and THD benches were run on a copy of the project with that one
-change (schematic, ``signoff sim`` of a scratch configuration with the
+The trim and THD benches were run on the project as it stood (the CMFB
+of eight elements, g0 = 22 uS, core from its schematic) and on a copy with
+that one change (schematic, ``signoff sim`` of a scratch configuration with the
 locked corners and the corners tt, 3.0 V, -40 C and ff, 3.6 V, -40 C,
 bcs passives), range 0.
 
@@ -31,13 +32,13 @@ bcs passives), range 0.
      - -62.2
      - -52.5
    * - Cutoff error after trim, tt, 3.0 V, -40 C (%)
-     - about -23 (gm at the rails 16.9 uS against 22 uS)
+     - -23.3
      - -4.18
    * - THD at tt (dBc)
      - -47.9
      - -44.4
    * - THD at ff, 3.6 V, -40 C (dBc)
-     - -42.4 (first circuit)
+     - -41.8
      - -38.6
 
 3 Result

@@ -29,7 +29,7 @@ scratch configuration), range 0.
      - -62.2 at code 63
      - +0.49 at code 18
    * - Cutoff error after trim, tt, 3.0 V, -40 C (%)
-     - about -23
+     - -23.3 at code 63
      - -0.34 at code 17
 
 3 Result
