@@ -130,7 +130,7 @@ blocks: all
 	mkdir -p build/blocks
 	for corner in $(CORNERS); do \
 	  for bench in $(BLOCK_BENCHES); do \
-	    signoff sim benches/blocks.toml $$bench --corner $$corner \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner -j 2 \
 	      --out build/blocks/$$bench.$$corner | tee build/blocks/$$bench.$$corner.txt \
 	      || exit 1; \
 	  done; \
@@ -141,10 +141,18 @@ blocks: all
 	  --out build/blocks/outbuf_offset.mismatch | tee build/blocks/outbuf_offset.mismatch.txt
 
 # ----------------------------------------------------------------------------
-# Crossings at 125 C, outside sign-off
+# Block benches where process, supply and passives cross, outside sign-off
 # ----------------------------------------------------------------------------
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs dac_top dac_bottom
+
 crossings: all
-	signoff run benches/crossings.toml --out build/crossings | tee build/crossings.txt
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j 2 \
+	    --out build/crossings/$$corner | tee build/crossings/$$corner.txt || exit 1; \
+	  signoff sim benches/crossings.toml trim --corner $$corner --at range=0 -j 2 \
+	    --out build/crossings/trim.$$corner | tee build/crossings/trim.$$corner.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -12,10 +12,11 @@ vrl      rl    0   {(1 - range)*vdd}
 * C3 bank and C2 bridge, driven at AGND with 1 V of AC
 * ----------------------------------------------------------------------------
 vbank    top   0   dc {vdd/2} ac 1
-xbank    top   rh  0          cap_bank    fixed=c3_fixed switched=c3_switched
+xbank    top   rh  0          cap_bank    fixed=c3_fixed switched=c3_switched units=c3_units
 vbridge  a     0   dc {vdd/2} ac 1
 vfar     b     0   {vdd/2}
-xbridge  a     b   rh rl vdd 0 cap_bridge  fixed=c2_fixed switched=c2_switched
+vagnd    agnd  0   {vdd/2}
+xbridge  a     b   rh rl agnd vdd 0 cap_bridge  fixed=c2_fixed switched=c2_switched units=c2_units
 
 * For a pole well above 1 MHz the admittance is j w (Cf + Cs) + w^2 R Cs^2,
 * so R follows from the real part once Cs is known from the two ranges.

@@ -5,17 +5,19 @@ volgmlp block bench results
 1 Runs
 ======
 
-The figures below were printed by ``make blocks`` (benches/blocks.toml, one
-``signoff sim`` per bench and corner) on the schematic with estimated wire
-loads. Each table gives the bench's own figure names. Budgets are the
-plan's block budgets; a figure that misses its budget is marked and stands
-in signoff/pending.
+The figures in sections 2 to 6 were printed by ``make blocks``
+(benches/blocks.toml, one ``signoff sim`` per bench and corner) on the
+leaf schematics, with the CMFB of eight elements and g0 = 22 uS. Section 7
+gives the same benches where process, supply and passives cross
+(``make crossings``, benches/crossings.toml). Each table gives the bench's
+own figure names. Budgets are the plan's block budgets. A figure that
+misses its budget is marked and stands in signoff/pending.
 
 2 gm_cell
 =========
 
-The gm_cell bench finds the VG overdrive for gm = g0 (20 uS), then reads the
-output conductance, the phase at 1 MHz and HD3 at 0.13 V peak.
+The gm_cell bench finds the VG overdrive for gm = g0 (22 uS), then reads
+the output conductance at DC, the phase at 1 MHz and HD3 at 0.13 V peak.
 
 .. list-table::
    :header-rows: 1
@@ -28,28 +30,34 @@ output conductance, the phase at 1 MHz and HD3 at 0.13 V peak.
    * - vg_needed (V)
      -
      - 1.480
-     - 1.660
-     - 1.252
+     - 1.659
+     - 1.251
    * - headroom_mv
      - 0 or more
      - 120
-     - -210 (missed)
+     - -209 (missed)
      - 499
    * - gm_ro
      - 300 or more
-     - 430
-     - 461
-     - 358
+     - 433
+     - 464
+     - 361
    * - phase_mrad
      - within 3
-     - -0.61
-     - -0.52
-     - -2.03
+     - -1.24
+     - -1.19
+     - -2.60
    * - hd3_dbc
      - -53 or better
      - -50.9 (missed)
      - -47.9 (missed)
      - -56.4
+
+The output conductance rises with frequency. An AC probe of one element at
+the operating point of the whole circuit (tt, code 29) read gm ro 425 at
+1 kHz and 331 at 1 MHz, and the CMFB's differential conductance rose in
+the same way. The ladder's loss budget is therefore taken at fc, and the
+crossed CMFB elements are sized for it (design failure 7).
 
 3 Banks and bridges
 ===================
@@ -65,24 +73,27 @@ The banks bench reads the switch pole of the largest bank (C3) and bridge
      - ss_cold
      - ff_hot
    * - bank_pole_mhz
-     - 137.9
-     - 142.7
-     - 127.4
+     - 138.0
+     - 143.0
+     - 127.5
    * - bridge_pole_mhz
-     - 121.0
-     - 86.2
-     - 134.7
+     - 120.6
+     - 85.7
+     - 134.5
 
 4 CMFB mismatch
 ===============
 
 The cmfb_match bench with 30 fixed-seed samples at tt reads an error
-current (I+ minus I-) of 47.9 nA sigma against the 60 nA budget.
+current (I+ minus I-) of 91 nA sigma against the 60 nA budget (missed).
+Eight elements carry twice the mismatch current of four. The whole
+circuit's offset row still holds, at 4.71 mV sigma against 8 mV (offset
+bench, 30 samples at tt, extracted core of the first layout).
 
 5 DAC and VG lines
 ==================
 
-The dac_step bench reads the taps and the string current; vg_check closes
+The dac_step bench reads the taps and the string current. vg_check closes
 both VG buffers on the DAC and reads the gm of a gm_cell per code.
 
 .. list-table::
@@ -115,14 +126,14 @@ both VG buffers on the DAC and reads the gm of a gm_cell per code.
      - 0.37
    * - code_nominal (gm = g0)
      -
-     - 28
+     - 29
      - none (lines on the rails)
-     - 47
+     - 48
    * - gm_step_nominal_pct
      - 3 or less
-     - 2.65
+     - 2.73
      - 0
-     - 3.27 (missed)
+     - 3.36 (missed)
 
 6 Bias, AGND and output buffers
 ===============================
@@ -176,3 +187,100 @@ The bias_check, agnd_check and outbuf_check benches give the following.
 The outbuf_offset bench with 30 fixed-seed samples at tt reads an output
 buffer offset of 1.01 mV sigma against the 2 mV budget. The HD3 figures of
 the output buffer lie near the numerical floor of ngspice's fourier.
+
+7 Crossings
+===========
+
+``make crossings`` runs every block bench once at six corners outside the
+locked ones, and the trim bench (range 0, core from its schematic) to show
+whether the DAC's span still covers the corner. The corners are ss_cold
+(ss, 3.0 V, -40 C, wcs), ff_hot_low (ff, 3.0 V, 125 C, bcs), ss_bcs (ss,
+3.3 V, 27 C, bcs passives), ff_wcs (ff, 3.3 V, 27 C, wcs passives),
+dac_top (ss, 3.6 V, 125 C, bcs resistors with wcs capacitors) and
+dac_bottom (ff, 3.6 V, -40 C, wcs resistors with bcs capacitors). The last
+two set the DAC's resistors against the capacitors at the temperature
+where each end code is nearest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - dac_top
+     - dac_bottom
+   * - headroom_mv (gm_cell)
+     - -209 (missed)
+     - 199
+     - 14
+     - 228
+     - 282
+     - 305
+   * - gm_ro
+     - 464
+     - 360
+     - 448
+     - 416
+     - 396
+     - 434
+   * - phase_mrad
+     - -1.19
+     - -2.29
+     - -1.34
+     - -1.14
+     - -1.24
+     - -2.87
+   * - hd3_dbc (budget -53)
+     - -47.9 (missed)
+     - -56.4
+     - -51.8 (missed)
+     - -50.0 (missed)
+     - -58.3
+     - -46.1 (missed)
+   * - bank_pole_mhz, bridge_pole_mhz (75 or more)
+     - 143.0, 85.7
+     - 114.0, 99.7
+     - 144.3, 112.9
+     - 134.7, 128.6
+     - 91.1, 83.4
+     - 212.8, 227.5
+   * - idd_agnd_ua (100 or less)
+     - 92.3
+     - 94.0
+     - 94.5
+     - 93.4
+     - 95.3
+     - 93.8
+   * - vs_code0, vs_code63 (V)
+     - 0.229, 0.873
+     - 0.194, 0.739
+     - 0.190, 0.727
+     - 0.233, 0.885
+     - 0.194, 0.740
+     - 0.232, 0.882
+   * - gm_step_nominal_pct (3 or less)
+     - 0
+     - 3.35 (missed)
+     - 2.83
+     - 2.60
+     - 3.35 (missed)
+     - 2.03
+   * - trim code, fc_err_pct (range 0)
+     - 63, -62.2 (missed)
+     - 46, +0.53
+     - 32, +0.01
+     - 26, +0.16
+     - 53, -0.22
+     - 3, +0.45
+
+Every block works at every crossing but the composites at ss_cold, whose
+headroom is negative as the slow-corner attempts record. The DAC's span
+covers both extremes of its own resistors: the trim lands on code 53 at
+dac_top and code 3 at dac_bottom, with the core from its schematic. The
+element HD3 misses its budget wherever the overdrive is low, and the gm
+step near g0 exceeds 3% where the line sits high on the DAC's taps; both
+stand in signoff/pending with these figures. The output buffer, bias and
+AGND follower figures at the crossings stay within their budgets (output
+buffer noise 45.2 uVrms at most, at dac_top).
