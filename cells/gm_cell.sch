@@ -22,14 +22,14 @@ C {iopin.sym} 40 -230 0 0 {name=p5 lab=VGP}
 C {iopin.sym} 40 -200 0 0 {name=p6 lab=VGN}
 C {iopin.sym} 40 -170 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -140 0 0 {name=p2 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=M1 l=gm_ln w='gm_wn*scale' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad='gm_wn*scale*0.34u' as='gm_wn*scale*0.34u' pd='2*(gm_wn*scale+0.34u)' ps='2*(gm_wn*scale+0.34u)'
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=M1 l='gm_ln*lscale' w='gm_wn*scale*lscale' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad='gm_wn*scale*lscale*0.34u' as='gm_wn*scale*lscale*0.34u' pd='2*(gm_wn*scale*lscale+0.34u)' ps='2*(gm_wn*scale*lscale+0.34u)'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"}
 C {lab_pin.sym} 220 -330 0 1 {name=p7 lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=p8 lab=VGP}
 C {lab_pin.sym} 220 -300 0 1 {name=p9 lab=UPPER}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l=gm_lp w='gm_wp*scale' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad='gm_wp*scale*0.34u' as='gm_wp*scale*0.34u' pd='2*(gm_wp*scale+0.34u)' ps='2*(gm_wp*scale+0.34u)'
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l='gm_lp*lscale' w='gm_wp*scale*lscale' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad='gm_wp*scale*lscale*0.34u' as='gm_wp*scale*lscale*0.34u' pd='2*(gm_wp*scale*lscale+0.34u)' ps='2*(gm_wp*scale*lscale+0.34u)'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"}
 C {lab_pin.sym} 180 -200 0 0 {name=p10 lab=IN}
 C {lab_pin.sym} 220 -200 0 1 {name=p11 lab=UPPER}
@@ -39,28 +39,28 @@ C {lab_pin.sym} 220 -250 0 1 {name=p22 lab=UPPER}
 N 220 -170 220 -130 {lab=OUT}
 N 220 -130 220 -90 {lab=OUT}
 C {lab_pin.sym} 220 -130 0 1 {name=p12 lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -60 0 0 {name=M3 l=gm_ln w='gm_wn*scale' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad='gm_wn*scale*0.34u' as='gm_wn*scale*0.34u' pd='2*(gm_wn*scale+0.34u)' ps='2*(gm_wn*scale+0.34u)'
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -60 0 0 {name=M3 l='gm_ln*lscale' w='gm_wn*scale*lscale' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad='gm_wn*scale*lscale*0.34u' as='gm_wn*scale*lscale*0.34u' pd='2*(gm_wn*scale*lscale+0.34u)' ps='2*(gm_wn*scale*lscale+0.34u)'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"}
 C {lab_pin.sym} 180 -60 0 0 {name=p13 lab=IN}
 C {lab_pin.sym} 220 -60 0 1 {name=p14 lab=LOWER}
 N 220 -30 220 -10 {lab=LOWER}
 N 220 -10 220 10 {lab=LOWER}
 C {lab_pin.sym} 220 -10 0 1 {name=p23 lab=LOWER}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 40 0 0 {name=M4 l=gm_lp w='gm_wp*scale' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad='gm_wp*scale*0.34u' as='gm_wp*scale*0.34u' pd='2*(gm_wp*scale+0.34u)' ps='2*(gm_wp*scale+0.34u)'
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 40 0 0 {name=M4 l='gm_lp*lscale' w='gm_wp*scale*lscale' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad='gm_wp*scale*lscale*0.34u' as='gm_wp*scale*lscale*0.34u' pd='2*(gm_wp*scale*lscale+0.34u)' ps='2*(gm_wp*scale*lscale+0.34u)'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m"}
 C {lab_pin.sym} 180 40 0 0 {name=p15 lab=VGN}
 C {lab_pin.sym} 220 40 0 1 {name=p16 lab=LOWER}
 C {lab_pin.sym} 220 70 0 1 {name=p17 lab=VSS}
-C {sg13g2_pr/isolbox.sym} 460 -250 0 0 {name=XWELL1 model=isolbox w="'gm_wp*scale+4u'" l="'gm_ln+gm_lp+6u'" spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 460 -250 0 0 {name=XWELL1 model=isolbox w="'gm_wp*scale*lscale+4u'" l="'(gm_ln+gm_lp)*lscale+6u'" spiceprefix=X}
 C {lab_pin.sym} 460 -310 0 1 {name=p24 lab=UPPER}
 C {lab_pin.sym} 460 -250 0 1 {name=p25 lab=UPPER}
 C {lab_pin.sym} 460 -190 0 1 {name=p26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 -250 0 0 {name=CBAL1 model=cap_cmim w=gm_cbal l=gm_cbal m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=p18 lab=UPPER}
 C {lab_pin.sym} 320 -220 0 1 {name=p19 lab=VSS}
-C {sg13g2_pr/isolbox.sym} 460 -10 0 0 {name=XWELL2 model=isolbox w="'gm_wp*scale+4u'" l="'gm_ln+gm_lp+6u'" spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 460 -10 0 0 {name=XWELL2 model=isolbox w="'gm_wp*scale*lscale+4u'" l="'(gm_ln+gm_lp)*lscale+6u'" spiceprefix=X}
 C {lab_pin.sym} 460 -70 0 1 {name=p27 lab=LOWER}
 C {lab_pin.sym} 460 -10 0 1 {name=p28 lab=LOWER}
 C {lab_pin.sym} 460 50 0 1 {name=p29 lab=VSS}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname scale=@scale"
-template="name=x1 scale=1"}
+format="@name @pinlist @symname scale=@scale lscale=@lscale"
+template="name=x1 scale=1 lscale=1"}
 V {}
 S {}
 E {}

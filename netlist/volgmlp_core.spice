@@ -26,16 +26,16 @@ xcells      INP INN
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-cw_v1p      V1P  VSS  c_wire
-cw_v1n      V1N  VSS  c_wire
-cw_i2p      I2P  VSS  c_wire
-cw_i2n      I2N  VSS  c_wire
-cw_v3p      V3P  VSS  c_wire
-cw_v3n      V3N  VSS  c_wire
-cw_i4p      I4P  VSS  c_wire
-cw_i4n      I4N  VSS  c_wire
-cw_v5p      V5P  VSS  c_wire
-cw_v5n      V5N  VSS  c_wire
+cw_v1p      V1P  VSS  c_wire_v1
+cw_v1n      V1N  VSS  c_wire_v1
+cw_i2p      I2P  VSS  c_wire_i2
+cw_i2n      I2N  VSS  c_wire_i2
+cw_v3p      V3P  VSS  c_wire_v3
+cw_v3n      V3N  VSS  c_wire_v3
+cw_i4p      I4P  VSS  c_wire_i4
+cw_i4n      I4N  VSS  c_wire_i4
+cw_v5p      V5P  VSS  c_wire_v5
+cw_v5n      V5N  VSS  c_wire_v5
 
 .ends volgmlp_core
 

@@ -9,12 +9,14 @@ namespace eval ladder {
     variable required {
         c1 l2 c2 c3 l4 c4 c5
         g0 fc_range0 fc_range1
-        c_element_output c_element_input c_cmfb c_wire c_buffer_input
+        c_element_output c_element_input c_cmfb c_buffer_input
+        c_wire_v1 c_wire_i2 c_wire_v3 c_wire_i4 c_wire_v5
         vov kprime_n kprime_p gm_ln gm_lp gm_cbal
-        cmfb_cross unit_max
+        cmfb_cross cmfb_length unit_max
     }
     variable parasitic_keys {
-        c_element_output c_element_input c_cmfb c_wire c_buffer_input
+        c_element_output c_element_input c_cmfb c_buffer_input
+        c_wire_v1 c_wire_i2 c_wire_v3 c_wire_i4 c_wire_v5
     }
 
     # Element pairs: name, input state, output node
@@ -133,7 +135,7 @@ proc ladder::parasitic {data node} {
     }
     set cp [expr {$outputs * [dict get $data c_element_output]
                   + $inputs * [dict get $data c_element_input]
-                  + [dict get $data c_cmfb] + [dict get $data c_wire]}]
+                  + [dict get $data c_cmfb] + [dict get $data c_wire_[string tolower $node]]}]
     if {$node eq "V5"} {
         set cp [expr {$cp + [dict get $data c_buffer_input]}]
     }
@@ -195,7 +197,8 @@ proc ladder::size {data} {
         gm_wp   [expr {round($wp * 1e7) * 1e-7}] \
         gm_lp   [dict get $data gm_lp] \
         gm_cbal [dict get $data gm_cbal]]
-    dict set result cmfb_cross [dict get $data cmfb_cross]
+    dict set result cmfb_cross  [dict get $data cmfb_cross]
+    dict set result cmfb_length [dict get $data cmfb_length]
     return $result
 }
 
@@ -216,8 +219,12 @@ proc ladder::write_param {path source data result} {
     variable bridges
 
     set lines [list "* [file tail $path] -- written by scripts/ladder.tcl from $source; do not edit"]
-    lappend lines [format ".param g0=%s c_wire=%s" [micro [dict get $data g0]] \
-        [pico [dict get $data c_wire]]]
+    lappend lines [format ".param g0=%s" [micro [dict get $data g0]]]
+    set wires {}
+    foreach node {v1 i2 v3 i4 v5} {
+        lappend wires c_wire_$node=[pico [dict get $data c_wire_$node]]
+    }
+    lappend lines ".param [join $wires { }]"
     foreach {prefix value node} $banks {
         set bank [dict get $result $prefix]
         lappend lines [format ".param %-18s %-21s %-22s %s" \
@@ -238,7 +245,8 @@ proc ladder::write_param {path source data result} {
         lappend sizes $name=[micro $value]
     }
     lappend lines ".param [join $sizes { }]"
-    lappend lines [format ".param cmfb_cross=%g" [dict get $result cmfb_cross]]
+    lappend lines [format ".param cmfb_cross=%g cmfb_length=%g" \
+        [dict get $result cmfb_cross] [dict get $result cmfb_length]]
 
     # Write to a neighbour first, so a failed write leaves the old file whole
     set partial $path.partial

@@ -213,12 +213,15 @@ def test_units_stay_below_largest_unit(param):
         assert total / (units - 1) > data["unit_max"] if units > 1 else True, prefix
 
 
-def test_cmfb_cross_written(param):
-    assert param["cmfb_cross"] == pytest.approx(read_data(DATA)["cmfb_cross"])
+def test_cmfb_sizes_written(param):
+    data = read_data(DATA)
+    assert param["cmfb_cross"]  == pytest.approx(data["cmfb_cross"])
+    assert param["cmfb_length"] == pytest.approx(data["cmfb_length"])
 
 
 # Element outputs and inputs per node, counted from the twelve pairs
 CONNECTIONS = {"c1": (4, 2), "cl2": (2, 2), "c3": (2, 2), "cl4": (2, 2), "c5": (2, 2)}
+NODES       = {"c1": "v1", "cl2": "i2", "c3": "v3", "cl4": "i4", "c5": "v5"}
 
 
 def read_data(path):
@@ -234,7 +237,7 @@ def test_parasitic_estimates(param):
     data = read_data(DATA)
     for prefix, (outputs, inputs) in CONNECTIONS.items():
         expected = (outputs * data["c_element_output"] + inputs * data["c_element_input"]
-                    + data["c_cmfb"] + data["c_wire"])
+                    + data["c_cmfb"] + data[f"c_wire_{NODES[prefix]}"])
         if prefix == "c5":
             expected += data["c_buffer_input"]
         assert param[f"{prefix}_parasitic"] == pytest.approx(expected, abs=1e-16), prefix
@@ -314,11 +317,11 @@ def test_missing_key(tmp_path):
 
 def test_negative_after_parasitics(tmp_path):
     target = tmp_path / "ladder.param"
-    result = run_script(bad_data(tmp_path, r"^c_wire .*$", "c_wire 3p"), target)
+    result = run_script(bad_data(tmp_path, r"^c_wire_i2 .*$", "c_wire_i2 3p"), target)
     assert_refused(result, target, "cl2", "parasitic")
 
 
 def test_placed_l2_below_limit(tmp_path):
     target = tmp_path / "ladder.param"
-    result = run_script(bad_data(tmp_path, r"^c_wire .*$", "c_wire 0.2p"), target)
+    result = run_script(bad_data(tmp_path, r"^c_wire_i2 .*$", "c_wire_i2 0.5p"), target)
     assert_refused(result, target, "L2", "2.0 pF")
