@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ff_hot
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings clean
+.PHONY: all netlist ladder test signoff check main blocks crossings overload clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -86,6 +86,14 @@ blocks: all
 # ----------------------------------------------------------------------------
 crossings: all
 	signoff run benches/crossings.toml --out build/crossings | tee build/crossings.txt
+
+# ----------------------------------------------------------------------------
+# Input common mode 0.3 V off AGND, outside sign-off
+# ----------------------------------------------------------------------------
+overload: all
+	signoff sim benches/overload.toml overload --corner tt -j 2 \
+	  --out build/overload > build/overload.txt 2>&1; \
+	  status=$$?; cat build/overload.txt; exit $$status
 
 clean:
 	rm -rf build

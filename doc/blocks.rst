@@ -5,9 +5,10 @@ volgmlp block bench results
 1 Runs
 ======
 
-The figures below were printed by ``make blocks`` (benches/blocks.toml, one
-``signoff sim`` per bench and corner) on the schematic with estimated wire
-loads. Each table gives the bench's own figure names. Budgets are the
+The figures of sections 2 to 6 were printed by ``make blocks``
+(benches/blocks.toml, one ``signoff sim`` per bench and corner) on the
+schematic with estimated wire loads. Section 7 gives whole-circuit runs
+outside sign-off, each with its own command. Each table gives the bench's own figure names. Budgets are the
 plan's block budgets; a figure that misses its budget is marked and stands
 in signoff/pending.
 
@@ -176,3 +177,116 @@ The bias_check, agnd_check and outbuf_check benches give the following.
 The outbuf_offset bench with 30 fixed-seed samples at tt reads an output
 buffer offset of 1.01 mV sigma against the 2 mV budget. The HD3 figures of
 the output buffer lie near the numerical floor of ngspice's fourier.
+
+7 Input common mode and overload
+================================
+
+The bench's front end takes its common mode from a source of its own at
+VDD/2 plus an offset, not from AGND. It can add a common-mode ripple and
+draw a DC current from AGND. Two rows of the project's own in
+signoff/volgmlp.toml hold the cutoff and the rejection at tt with the
+common mode 20 mV below and above AGND. The run ``signoff sim
+signoff/volgmlp.toml trim reject --corner tt -j 2`` gave the following
+figures, with the common mode at AGND for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode less VDD/2
+     - Cutoff error, range 0 (%)
+     - Cutoff error, range 1 (%)
+     - Rejection, range 0 (dB)
+     - Rejection, range 1 (dB)
+   * - -20 mV
+     - -0.28
+     - -1.21
+     - 57.86
+     - 57.71
+   * - 0
+     - -0.27
+     - -1.21
+     - 57.86
+     - 57.71
+   * - +20 mV
+     - -0.26
+     - -1.20
+     - 57.87
+     - 57.72
+
+In the overload case the common mode lies 0.3 V below or above AGND and
+carries a ripple of 0.1 V at 2 fc, and the front end draws 20 uA from AGND.
+The overload bench (benches/filter.tcl overload) trims, then runs the
+transient of the reject bench with the common-mode ripple added. A state's
+common-mode error is the mean of its pair's common mode less AGND over the
+last signal period. The largest excursion is the peak of that difference
+over the same period and all five states. The figures were printed by
+``make overload`` (``signoff sim benches/overload.toml overload --corner
+tt -j 2``), which took 10 minutes. Both rows of benches/overload.toml, the
+cutoff within 4% and the rejection of 40 dB or more, are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -0.3 V, range 0
+     - -0.3 V, range 1
+     - +0.3 V, range 0
+     - +0.3 V, range 1
+   * - Trim code
+     - 29
+     - 28
+     - 29
+     - 28
+   * - Cutoff error (%)
+     - 0.05
+     - -0.92
+     - 0.28
+     - -0.84
+   * - Passband ripple (dB)
+     - 1.07
+     - 1.13
+     - 1.07
+     - 1.12
+   * - Attenuation (dB)
+     - 56.9
+     - 55.6
+     - 56.9
+     - 55.6
+   * - DC gain (dB)
+     - 1.70
+     - 1.77
+     - 1.61
+     - 1.68
+   * - Rejection (dB)
+     - 58.2
+     - 58.2
+     - 58.5
+     - 58.2
+   * - Input common mode less AGND (mV)
+     - -299.4
+     - -299.4
+     - 300.6
+     - 300.6
+   * - AGND less VDD/2 (mV)
+     - -0.59
+     - -0.59
+     - -0.59
+     - -0.59
+   * - Common-mode error of V1, I2, V3 (mV)
+     - 131.8, -36.3, 8.5
+     - 132.3, -36.5, 8.6
+     - -133.9, 34.7, -10.4
+     - -134.3, 34.9, -10.4
+   * - Common-mode error of I4, V5 (mV)
+     - -3.3, -0.4
+     - -3.3, -0.4
+     - 1.6, -1.4
+     - 1.6, -1.4
+   * - Largest state excursion (mV)
+     - 171.6
+     - 170.3
+     - 171.4
+     - 171.1
+
+The DC gain rises from +0.2 dB with the common mode at AGND (trim bench
+at tt) to between +1.6 and +1.8 dB. No row holds the DC gain.

@@ -8,7 +8,8 @@ volgmlp design review
 The plan was reviewed before any circuit was designed (DR0 to DR8), read
 again for three cases (R1 to R3), and the changes made while the first
 circuits were designed were reviewed once more by hand calculation (C1 to
-C9). Each finding below changed the plan or the first circuits, or stands
+C9). The first complete circuit was then reviewed by reading and by short
+runs of single benches (entries L). Each finding below changed the plan or the first circuits, or stands
 open with its reason. The table gives the failing case,
 its severity, the fix, and the test or run that covers it. A run named
 here is listed in section 2 with its status.
@@ -178,8 +179,18 @@ here is listed in section 2 with its status.
      - With the input common mode 0.3 V off AGND, a CM gm of 2 g0 leaves
        the states up to 0.27 V off in common mode.
      - low
-     - Not run yet.
-     - listed in signoff/pending (cm_overload).
+     - None needed at tt. With 0.3 V of input common-mode error, V1 sits
+       134 mV off AGND and the cutoff and rejection rows hold.
+     - make overload (doc/blocks.rst section 7).
+   * - L7
+     - The bench's source followed AGND ideally, so no run applied an
+       input common-mode error, a common-mode ripple or a front-end load
+       on AGND.
+     - medium
+     - The bench's front end takes its common mode from a source of its
+       own, with an offset, a ripple tone at 2 fc and a DC load on AGND.
+     - rows cutoff_cm_offset and rejection_cm_offset (tt, 20 mV below and
+       above AGND); make overload.
 
 2 Runs
 ======

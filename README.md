@@ -84,7 +84,10 @@ The tests, the test command that CI runs (unit tests of the scripts, then
 
 `make blocks` runs the block benches at the three corners, and
 `make crossings` the trim at 125 C, outside sign-off; their figures are
-recorded in doc/blocks.rst.
+recorded in doc/blocks.rst. `make overload` runs the whole circuit at tt
+with the input common mode 0.3 V below and above AGND, a common-mode
+ripple and a front-end load on AGND; its figures are recorded in
+doc/blocks.rst as well.
 
 ## 4 Contents
 
