@@ -10,7 +10,8 @@ CORNERS := tt ss_cold ff_hot
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings overload clean
+.PHONY: all netlist ladder test signoff check main blocks crossings overload steps \
+        clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -94,6 +95,15 @@ overload: all
 	signoff sim benches/overload.toml overload --corner tt -j 2 \
 	  --out build/overload > build/overload.txt 2>&1; \
 	  status=$$?; cat build/overload.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Range, trim and input steps at tt, outside sign-off
+# ----------------------------------------------------------------------------
+steps: all
+	signoff sim benches/steps.toml range_flip trim_one trim_large input_step \
+	  --corner tt --at range=0,1 -j 2 \
+	  --out build/steps > build/steps.txt 2>&1; \
+	  status=$$?; cat build/steps.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -29,19 +29,54 @@
 .param cm_ripple_freq = 2meg
 .param agnd_load      = 0
 
+* Pin changes and input steps, none within a run by default
+.param pin_res        = 1k
+.param edge_time      = 10n
+.param pin_time       = 1
+.param range_change   = 0
+.param code_change    = 0
+.param step_amp       = 0
+.param step_dc        = 0
+.param step_time      = 1
+.param release_time   = 2
+
 * ----------------------------------------------------------------------------
-* Supply, bias current and static pins
+* Supply and bias current
 * ----------------------------------------------------------------------------
 vsupply     supply  0      pwl(0 {vdd*(ramp_time == 0)} {max(ramp_time, 1n)} {vdd})
 vmeter      supply  vdd    0
 ibias_src   supply  ibias  {ibias}
-vrange      range   0      {range*vdd}
-vtrim5      trim5   0      {vdd*(floor(code/32) - 2*floor(code/64))}
-vtrim4      trim4   0      {vdd*(floor(code/16) - 2*floor(code/32))}
-vtrim3      trim3   0      {vdd*(floor(code/8)  - 2*floor(code/16))}
-vtrim2      trim2   0      {vdd*(floor(code/4)  - 2*floor(code/8))}
-vtrim1      trim1   0      {vdd*(floor(code/2)  - 2*floor(code/4))}
-vtrim0      trim0   0      {vdd*(code - 2*floor(code/2))}
+
+* ----------------------------------------------------------------------------
+* RANGE and TRIM pins
+* ----------------------------------------------------------------------------
+* Each pin is a CMOS level behind pin_res. At pin_time the range moves by
+* range_change and the code by code_change, every bit with the same edge.
+.func bit(value, weight) {floor(value/weight) - 2*floor(value/(2*weight))}
+.param code_after  = {code + code_change}
+.param range_after = {range + range_change}
+
+vrange      range_drive 0  pwl(0 {range*vdd} {pin_time} {range*vdd}
++                              {pin_time + edge_time} {range_after*vdd})
+vtrim5      trim5_drive 0  pwl(0 {vdd*bit(code, 32)} {pin_time} {vdd*bit(code, 32)}
++                              {pin_time + edge_time} {vdd*bit(code_after, 32)})
+vtrim4      trim4_drive 0  pwl(0 {vdd*bit(code, 16)} {pin_time} {vdd*bit(code, 16)}
++                              {pin_time + edge_time} {vdd*bit(code_after, 16)})
+vtrim3      trim3_drive 0  pwl(0 {vdd*bit(code, 8)}  {pin_time} {vdd*bit(code, 8)}
++                              {pin_time + edge_time} {vdd*bit(code_after, 8)})
+vtrim2      trim2_drive 0  pwl(0 {vdd*bit(code, 4)}  {pin_time} {vdd*bit(code, 4)}
++                              {pin_time + edge_time} {vdd*bit(code_after, 4)})
+vtrim1      trim1_drive 0  pwl(0 {vdd*bit(code, 2)}  {pin_time} {vdd*bit(code, 2)}
++                              {pin_time + edge_time} {vdd*bit(code_after, 2)})
+vtrim0      trim0_drive 0  pwl(0 {vdd*bit(code, 1)}  {pin_time} {vdd*bit(code, 1)}
++                              {pin_time + edge_time} {vdd*bit(code_after, 1)})
+rrange      range_drive range  {pin_res}
+rtrim5      trim5_drive trim5  {pin_res}
+rtrim4      trim4_drive trim4  {pin_res}
+rtrim3      trim3_drive trim3  {pin_res}
+rtrim2      trim2_drive trim2  {pin_res}
+rtrim1      trim1_drive trim1  {pin_res}
+rtrim0      trim0_drive trim0  {pin_res}
 
 * ----------------------------------------------------------------------------
 * Input common mode, ramped with the supply
@@ -54,7 +89,10 @@ vcm_ripple  cm      cm_dc  dc 0 sin(0 {cm_ripple_amp} {cm_ripple_freq})
 * Differential input about the common mode
 * ----------------------------------------------------------------------------
 vtone1      sig1    0      dc 0 ac {ac_in} sin(0 {tone1_amp} {tone1_freq})
-vtone2      sig     sig1   dc 0 sin(0 {tone2_amp} {tone2_freq})
+vtone2      sig2    sig1   dc 0 sin(0 {tone2_amp} {tone2_freq})
+* An operating point sees step_dc here, a transient starts from the PWL.
+vstep       sig     sig2   dc {step_dc} pwl(0 0 {step_time} 0 {step_time + edge_time} {step_amp}
++                              {release_time} {step_amp} {release_time + edge_time} 0)
 esrc_p      srcp    0      vol='v(cm) + 0.5*v(sig)'
 esrc_n      srcn    0      vol='v(cm) - 0.5*v(sig)'
 rsrc_p      srcp    inp    {rsource}

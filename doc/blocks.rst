@@ -7,8 +7,8 @@ volgmlp block bench results
 
 The figures of sections 2 to 6 were printed by ``make blocks``
 (benches/blocks.toml, one ``signoff sim`` per bench and corner) on the
-schematic with estimated wire loads. Section 7 gives whole-circuit runs
-outside sign-off, each with its own command. Each table gives the bench's own figure names. Budgets are the
+schematic with estimated wire loads. Sections 7 and 8 give whole-circuit
+runs outside sign-off, each with its own command. Each table gives the bench's own figure names. Budgets are the
 plan's block budgets; a figure that misses its budget is marked and stands
 in signoff/pending.
 
@@ -290,3 +290,91 @@ cutoff within 4% and the rejection of 40 dB or more, are met.
 
 The DC gain rises from +0.2 dB with the common mode at AGND (trim bench
 at tt) to between +1.6 and +1.8 dB. No row holds the DC gain.
+
+8 Range, trim and input steps
+=============================
+
+The steps bench (benches/steps.tcl) runs the whole circuit at tt with code
+29. RANGE and TRIM are driven through 1 kohm with 10 ns edges, and all six
+trim bits switch on the same edge. Each run with a change is compared with
+a run held at the final setting from the start. The settling time runs
+from the edge until the differential output stays within 2 mV of the held
+run, which is 0.5% of the 0.4 Vpp full scale. The largest difference after
+the edge is given with its sign. The figures were printed by ``make steps``
+(``signoff sim benches/steps.toml range_flip trim_one trim_large input_step
+--corner tt --at range=0,1 -j 2``), which took 35 minutes with two
+simulations at a time.
+
+RANGE was flipped under a 50 kHz signal, which is fc/5 of the 250 kHz range
+and lies in both passbands. The input gives 0.4 Vpp differential at the
+output in the new range. The largest difference includes the change of the
+signal's own phase, since the held run has filtered the signal in the new
+range all along.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling (us)
+     - Largest difference (mV)
+   * - RANGE 0 to 1 (1 MHz to 250 kHz)
+     - 7.07
+     - 120.0
+   * - RANGE 1 to 0 (250 kHz to 1 MHz)
+     - 1.60
+     - -58.9
+
+TRIM was stepped under an fc/5 signal of the range in use, scaled for
+0.4 Vpp differential at the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code change
+     - Range 0 settling (us)
+     - Range 0 difference (mV)
+     - Range 1 settling (us)
+     - Range 1 difference (mV)
+   * - 29 to 30
+     - 0.75
+     - -3.0
+     - 1.31
+     - -2.5
+   * - 30 to 29
+     - 0.64
+     - 2.8
+     - 1.17
+     - 2.4
+   * - 29 to 45
+     - 1.69
+     - -46.5
+     - 4.91
+     - -41.2
+   * - 45 to 29
+     - 2.21
+     - 48.9
+     - 7.24
+     - 42.0
+
+A differential input step of 0.78 V was applied with no signal, held for
+40/fc and released. It is twice the 0.4 V full-scale span, divided by the
+DC gain at code 29 (+0.2 dB). Each edge is compared with the operating
+point that its input level gives. The output moves 0.658 V rather than
+0.8 V, because the step drives the input elements beyond their linear
+range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range 0
+     - Range 1
+   * - Settled output change (V)
+     - 0.658
+     - 0.658
+   * - Settling after the step (us)
+     - 4.70
+     - 6.79
+   * - Settling after the release (us)
+     - 9.88
+     - 38.6

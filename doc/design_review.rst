@@ -191,6 +191,14 @@ here is listed in section 2 with its status.
        own, with an offset, a ripple tone at 2 fc and a DC load on AGND.
      - rows cutoff_cm_offset and rejection_cm_offset (tt, 20 mV below and
        above AGND); make overload.
+   * - L8
+     - RANGE = 0: the idle bridge plates floated, so every range change
+       dumped their charge into V1 and V3.
+     - low
+     - Idle plates held at AGND in the cap_bridge. The settling after
+       range flips, trim steps and an input step is measured with the pins
+       driven through 1 kohm with 10 ns edges.
+     - make steps (doc/blocks.rst section 8).
 
 2 Runs
 ======

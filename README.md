@@ -86,8 +86,9 @@ The tests, the test command that CI runs (unit tests of the scripts, then
 `make crossings` the trim at 125 C, outside sign-off; their figures are
 recorded in doc/blocks.rst. `make overload` runs the whole circuit at tt
 with the input common mode 0.3 V below and above AGND, a common-mode
-ripple and a front-end load on AGND; its figures are recorded in
-doc/blocks.rst as well.
+ripple and a front-end load on AGND, and `make steps` the settling after
+RANGE flips, TRIM steps and an input step of twice full scale at tt. Their
+figures are recorded in doc/blocks.rst as well.
 
 ## 4 Contents
 
