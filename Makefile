@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ladder test signoff check main blocks crossings overload steps \
-        clean
+        supply_sweep clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -104,6 +104,13 @@ steps: all
 	  --corner tt --at range=0,1 -j 2 \
 	  --out build/steps > build/steps.txt 2>&1; \
 	  status=$$?; cat build/steps.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Lowest supply per process and temperature, outside sign-off
+# ----------------------------------------------------------------------------
+# One case alone: make supply_sweep SWEEP_CASES=tt:-40
+supply_sweep: all
+	tclsh scripts/supply_sweep.tcl build/supply_sweep $(SWEEP_CASES)
 
 clean:
 	rm -rf build

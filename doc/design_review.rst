@@ -199,6 +199,16 @@ here is listed in section 2 with its status.
        range flips, trim steps and an input step is measured with the pins
        driven through 1 kohm with 10 ns edges.
      - make steps (doc/blocks.rst section 8).
+   * - L1
+     - tt, 3.0 V, -40 C: the trim reaches code 63 and the cutoff stays
+       22 to 24% low in both ranges.
+     - high
+     - The case is kept as rows of the project's own at tt, 3.0 V and
+       -40 C, which stand in signoff/pending. The lowest supply at which
+       the cutoff and THD are met is measured for each process and
+       temperature.
+     - rows cutoff_low and thd_low (signoff/volgmlp_low.toml); make
+       supply_sweep (doc/operating_region.rst).
 
 2 Runs
 ======

@@ -88,7 +88,10 @@ recorded in doc/blocks.rst. `make overload` runs the whole circuit at tt
 with the input common mode 0.3 V below and above AGND, a common-mode
 ripple and a front-end load on AGND, and `make steps` the settling after
 RANGE flips, TRIM steps and an input step of twice full scale at tt. Their
-figures are recorded in doc/blocks.rst as well.
+figures are recorded in doc/blocks.rst as well. `make supply_sweep` finds
+the lowest supply at which the trimmed cutoff and the THD are met, for ss,
+tt and ff at -40, 27 and 125 C; its table is recorded in
+doc/operating_region.rst.
 
 ## 4 Contents
 
@@ -101,4 +104,4 @@ figures are recorded in doc/blocks.rst as well.
 | benches/ | ngspice decks and command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest and tcltest suites, test inputs and planted faults |
-| doc/ | design review, design failures and block bench results |
+| doc/ | design review, design failures, block bench results and the operating region |
