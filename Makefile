@@ -16,7 +16,8 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs core-wells clean
+.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
+        core-wells overload steps supply_sweep clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -153,6 +154,30 @@ crossings: all
 	  signoff sim benches/crossings.toml trim --corner $$corner --at range=0 -j 2 \
 	    --out build/crossings/trim.$$corner | tee build/crossings/trim.$$corner.txt || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Input common mode 0.3 V off AGND, outside sign-off
+# ----------------------------------------------------------------------------
+overload: all
+	signoff sim benches/overload.toml overload --corner tt -j 2 \
+	  --out build/overload > build/overload.txt 2>&1; \
+	  status=$$?; cat build/overload.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Range, trim and input steps at tt, outside sign-off
+# ----------------------------------------------------------------------------
+steps: all
+	signoff sim benches/steps.toml range_flip trim_one trim_large input_step \
+	  --corner tt --at range=0,1 -j 2 \
+	  --out build/steps > build/steps.txt 2>&1; \
+	  status=$$?; cat build/steps.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Lowest supply per process and temperature, outside sign-off
+# ----------------------------------------------------------------------------
+# One case alone: make supply_sweep SWEEP_CASES=tt:-40
+supply_sweep: all
+	tclsh scripts/supply_sweep.tcl build/supply_sweep $(SWEEP_CASES)
 
 clean:
 	rm -rf build
