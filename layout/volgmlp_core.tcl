@@ -332,395 +332,424 @@ proc composite {wn ln wp lp cbal} {
 }
 
 # ============================================================================
-# Transconductor region
+# Transconductor rows
 # ============================================================================
 #
-# Each pair is a quad of composites, the P element's upper composite over
-# the N element's lower one on the left and the reverse on the right, so
-# the two elements share one centroid. Upper composites send their stubs
-# into a band of Metal3 tracks above the quad, lower ones (mirrored) into a
-# band below. Each quad's four signal nets rise on Metal4 lines in the
-# spine between its columns, straight to the bus.
+# Each pair is a quad: the P element's upper composite at the left and its
+# lower one at the right, the N element's the other way round, so the two
+# share one centroid. Upper composites are flipped, so that every stub
+# ends in the channel between the two lines of composites, where each net
+# has one Metal3 track cut to the span it needs. A row holds the pairs that
+# drive one state: twins mirror each other about the core's axis, and the
+# pair fed by a neighbouring state stands beside the central corridor, where
+# straight Metal4 links join the channels of neighbouring rows.
 
-set pitch_track 1.0
-set band_top_height 9.0
-set band_bottom_height 8.0
-set quad_rows 3
+set states {V1 I2 V3 I4 V5}
+set row_plan [dict create \
+    V1 {{xrs xin_a xcm_v1_straight1 xcm_v1_crossed1} {xi2_v1 xin_b xcm_v1_straight2 xcm_v1_crossed2}} \
+    I2 {{xv1_i2 xcm_i2_straight1 xcm_i2_crossed1} {xv3_i2 xcm_i2_straight2 xcm_i2_crossed2}} \
+    V3 {{xi2_v3 xcm_v3_straight1 xcm_v3_crossed1} {xi4_v3 xcm_v3_straight2 xcm_v3_crossed2}} \
+    I4 {{xv3_i4 xcm_i4_straight1 xcm_i4_crossed1} {xv5_i4 xcm_i4_straight2 xcm_i4_crossed2}} \
+    V5 {{xi4_v5 xcm_v5_straight1 xcm_v5_crossed1} {xrl xcm_v5_straight2 xcm_v5_crossed2}}]
 
-proc quad_geometry {composite} {
-    global quad_rows pitch_track band_top_height band_bottom_height
-    set spine [expr {(4 * $quad_rows + 1) * $pitch_track + 1.0}]
-    dict create \
-        spine  $spine \
-        width  [expr {2 * [dict get $composite width] + $spine}] \
-        height [expr {$band_top_height + $band_bottom_height + 2 * [dict get $composite height]}]
+# Half width of the corridor and the distances of its links from the axis:
+# a state's link down runs left of the axis, its link up right of it, and
+# the V and I states alternate between the inner and the outer pair. Every
+# two links stand 9 um apart, beyond the 8 um within which Magic couples
+# neighbours.
+set corridor_half 34.0
+proc link_slots {state} {
+    expr {[string index $state 0] eq "V" ? {4.0 13.0} : {22.0 31.0}}
 }
 
-# Draws one quad with its lower left at (x, y); returns the spine lines
-# as a list of {net x y_low}.
-proc draw_quad {pair composite x y row} {
-    global pitch_track band_top_height band_bottom_height quad_rows
-    set geometry [quad_geometry $composite]
-    set cw [dict get $composite width]
-    set ch [dict get $composite height]
-    set cell [dict get $composite cell]
-    set stubs [dict get $composite stubs]
-    set x0 [dict get $composite x0]
-    set y0 [dict get $composite y0]
-    set right [expr {$x + $cw + [dict get $geometry spine]}]
-    set y_lower [expr {$y + $band_bottom_height}]
-    set y_upper [expr {$y_lower + $ch}]
-    set y_band  [expr {$y_upper + $ch}]
+proc state_nets {state} {
+    set digit [string index $state 1]
+    dict create p ${state}P n ${state}N sp S${digit}P sn S${digit}N
+}
 
-    # Composites: P upper and N lower on the left, N upper and P lower on the right
-    set height [expr {[dict get $composite height] + $y0}]
-    place_origin $cell [expr {$x - $x0}] [expr {$y_upper - $y0}]
-    place_origin $cell [expr {$right - $x0}] [expr {$y_upper - $y0}]
-    place_origin $cell [expr {$x - $x0}] [expr {$y_lower + $height}] v
-    place_origin $cell [expr {$right - $x0}] [expr {$y_lower + $height}] v
+# Channel tracks from the top with the space above each. The P and N
+# tracks of the row's own state lie on either side of the other groups.
+# Every other row takes its neighbours' N track first, so that the side
+# coupling between two states adds P to P in one row and P to N in the
+# other.
+set channel_clearance 2.0
+proc channel_plan {with_input flip} {
+    set plan {VDD 0.0 VGP 1.2 VSS_t 1.2 own_p 3.0 own_sp 1.2}
+    if {$with_input} {
+        lappend plan in_p 3.0 in_n 5.4
+    }
+    if {$flip} {
+        lappend plan nbr_n 3.0 nbr_p 5.4
+    } else {
+        lappend plan nbr_p 3.0 nbr_n 5.4
+    }
+    lappend plan own_sn 3.0 own_n 1.2 VSS_b 3.0 VGN 1.2
+    return $plan
+}
 
-    # Tracks, counted away from the composites
+# Track heights of a row whose own P and N tracks straddle yc, and the
+# edges of its channel
+proc channel_layout {with_input flip yc} {
+    global channel_clearance
+    set offsets [dict create]
+    set offset 0.0
+    foreach {key gap} [channel_plan $with_input $flip] {
+        set offset [expr {$offset - $gap}]
+        dict set offsets $key $offset
+    }
+    set shift [expr {$yc - ([dict get $offsets own_p] + [dict get $offsets own_n]) / 2.0}]
+    set heights [dict create]
+    dict for {key offset} $offsets {
+        dict set heights $key [expr {$offset + $shift}]
+    }
+    dict create heights $heights \
+        top [expr {[dict get $heights VDD] + $channel_clearance}] \
+        bottom [expr {[dict get $heights VGN] - $channel_clearance}]
+}
+
+# Draws one quad with its lower left at x_q between the channel edges;
+# returns its stub ends as {net x corner metal4}.
+proc draw_quad {pair x_q y_top y_bottom} {
+    set composite [dict get $pair composite]
+    set cell   [dict get $composite cell]
+    set margin [expr {-[dict get $composite x0]}]
+    set width  [dict get $composite width]
+    set height [dict get $composite height]
+    set stubs  [dict get $composite stubs]
+    set x_left  [expr {$x_q + $margin}]
+    set x_right [expr {$x_q + 2 * $width - $margin}]
+    set y_upper [expr {$y_top + $height - $margin}]
+    set y_lower [expr {$y_bottom - $height + $margin}]
+    place_origin $cell $x_left  $y_upper v
+    place_origin $cell $x_right $y_upper 180
+    place_origin $cell $x_left  $y_lower 0
+    place_origin $cell $x_right $y_lower h
+
     set p [dict get $pair p]
     set n [dict get $pair n]
-    set locals [list [dict get $p in] [dict get $p out] [dict get $n in] [dict get $n out]]
-    set top_y {}
-    set bottom_y {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend top_y [expr {$y_band + ($k + 1) * $pitch_track}]
-        lappend bottom_y [expr {$y_lower - ($k + 1) * $pitch_track}]
-    }
-    set x_end [expr {$x + [dict get $geometry width]}]
-    foreach k {0 1 2 3} {
-        hwire metal3 [lindex $top_y $k] $x $x_end 0.4
-        hwire metal3 [lindex $bottom_y $k] $x $x_end 0.4
-    }
-    set top_tracks [dict create \
-        [lindex $locals 0] [lindex $top_y 0] [lindex $locals 1] [lindex $top_y 1] \
-        [lindex $locals 2] [lindex $top_y 2] [lindex $locals 3] [lindex $top_y 3] \
-        VSS [lindex $top_y 4] VGP [lindex $top_y 5] VDD [lindex $top_y 6]]
-    set bottom_tracks [dict create \
-        [lindex $locals 0] [lindex $bottom_y 0] [lindex $locals 1] [lindex $bottom_y 1] \
-        [lindex $locals 2] [lindex $bottom_y 2] [lindex $locals 3] [lindex $bottom_y 3] \
-        VSS [lindex $bottom_y 4] VGN [lindex $bottom_y 5]]
-
-    # Stubs of each composite to their tracks
-    foreach {cx element} [list $x $p $right $n] {
-        set mapping [dict create ndrain VDD ngate VGP pdrain [dict get $element out] pgate [dict get $element in]]
-        foreach {stub net} $mapping {
-            set sx [expr {$cx - $x0 + [dict get $stubs $stub]}]
-            set ty [dict get $top_tracks $net]
-            vwire metal2 $sx $y_band $ty 0.4
-            stack $sx $ty 2 3
+    set ends {}
+    foreach {corner x_origin sign element} [list upper $x_left 1 $p upper $x_right -1 $n \
+                                                 lower $x_left 1 $n lower $x_right -1 $p] {
+        if {$corner eq "upper"} {
+            set roles [dict create ndrain VDD ngate VGP pdrain [dict get $element out] \
+                pgate [dict get $element in] vss VSS_t]
+        } else {
+            set roles [dict create ndrain [dict get $element out] ngate [dict get $element in] \
+                pdrain VSS_b pgate VGN vss VSS_b]
         }
-        set sx [expr {$cx - $x0 + [dict get $stubs vss]}]
-        vwire metal4 $sx $y_band [dict get $top_tracks VSS] 0.4
-        stack $sx [dict get $top_tracks VSS] 3 4
-    }
-    foreach {cx element} [list $x $n $right $p] {
-        set mapping [dict create ndrain [dict get $element out] ngate [dict get $element in] pdrain VSS pgate VGN]
-        foreach {stub net} $mapping {
-            set sx [expr {$cx - $x0 + [dict get $stubs $stub]}]
-            set ty [dict get $bottom_tracks $net]
-            vwire metal2 $sx $y_lower $ty 0.4
-            stack $sx $ty 2 3
+        dict for {stub net} $roles {
+            lappend ends [list $net [expr {$x_origin + $sign * [dict get $stubs $stub]}] \
+                $corner [expr {$stub eq "vss"}]]
         }
-        set sx [expr {$cx - $x0 + [dict get $stubs vss]}]
-        vwire metal4 $sx $y_lower [dict get $bottom_tracks VSS] 0.4
-        stack $sx [dict get $bottom_tracks VSS] 3 4
     }
+    return $ends
+}
 
-    # Substrate taps under the outer edge of each band, tied to VSS
-    set x_tie [expr {$x + $cw + 0.5 * $pitch_track}]
-    foreach {y_tap y_vss} [list [expr {$y_band + 8.0 * $pitch_track}] [dict get $top_tracks VSS] \
-                                [expr {$y_lower - 7.5 * $pitch_track}] [dict get $bottom_tracks VSS]] {
-        stack $x_tie $y_tap 1 2
-        vwire metal2 $x_tie $y_tap $y_vss 0.4
-        stack $x_tie $y_vss 2 3
+# Track key of a net in a row: its own state, the input, a neighbour left
+# of the axis (the state above) or right of it (the state below), or a
+# global.
+proc track_key {net x own above below} {
+    if {$net in {VDD VGP VSS_t VSS_b VGN}} { return $net }
+    dict for {suffix name} [state_nets $own] {
+        if {$net eq $name} { return own_$suffix }
     }
+    if {$net eq "INP"} { return in_p }
+    if {$net eq "INN"} { return in_n }
+    set neighbour [expr {$x < 0 ? $above : $below}]
+    set side [expr {$x < 0 ? "left" : "right"}]
+    if {$neighbour ne ""} {
+        set nets [state_nets $neighbour]
+        if {$net eq [dict get $nets p]} { return nbr_p:$side }
+        if {$net eq [dict get $nets n]} { return nbr_n:$side }
+    }
+    error "volgmlp_core.tcl: $net has no track in the $own row at x = $x"
+}
 
-    # Spine lines
-    set lines {}
-    foreach k {0 1 2 3} {
-        set net [lindex $locals $k]
-        set lx [expr {$x + $cw + (1 + 4 * $row + $k) * $pitch_track + 0.5}]
-        stack $lx [dict get $top_tracks $net] 3 4
-        stack $lx [dict get $bottom_tracks $net] 3 4
-        lappend lines [list $net $lx [dict get $bottom_tracks $net]]
+# Adds a point at x to the track of one key at height y
+proc track_point {tracks key y x} {
+    set points {}
+    if {[dict exists $tracks $key]} {
+        set points [dict get $tracks $key points]
     }
-    return [dict create lines $lines \
-        rails [dict create VSS [list [dict get $top_tracks VSS] [dict get $bottom_tracks VSS]] \
-                           VGP [list [dict get $top_tracks VGP]] VDD [list [dict get $top_tracks VDD]] \
-                           VGN [list [dict get $bottom_tracks VGN]]] \
-        taps [list [expr {$y_band + 8.0 * $pitch_track}] [expr {$y_lower - 7.5 * $pitch_track}]]]
+    lappend points $x
+    dict set tracks $key y $y
+    dict set tracks $key points $points
+    return $tracks
+}
+
+# Extends the shorter of a P and an N track at its free end to the
+# length of the other, so that both sides carry the same wire.
+proc balance_tracks {row_tracks key_p key_n free_p free_n} {
+    if {![dict exists $row_tracks $key_p] && ![dict exists $row_tracks $key_n]} {
+        return $row_tracks
+    }
+    foreach key [list $key_p $key_n] {
+        if {![dict exists $row_tracks $key]} {
+            error "volgmlp_core.tcl: track $key has no partner"
+        }
+    }
+    set lengths {}
+    foreach key [list $key_p $key_n] {
+        set points [dict get $row_tracks $key points]
+        lappend lengths [expr {[tcl::mathfunc::max {*}$points] - [tcl::mathfunc::min {*}$points]}]
+    }
+    lassign $lengths length_p length_n
+    set short [expr {$length_p < $length_n ? $key_p : $key_n}]
+    set free  [expr {$length_p < $length_n ? $free_p : $free_n}]
+    set extra [expr {abs($length_p - $length_n)}]
+    set points [dict get $row_tracks $short points]
+    if {$free eq "min"} {
+        lappend points [expr {[tcl::mathfunc::min {*}$points] - $extra}]
+    } else {
+        lappend points [expr {[tcl::mathfunc::max {*}$points] + $extra}]
+    }
+    dict set row_tracks $short points $points
+    return $row_tracks
 }
 
 # ============================================================================
-# Capacitor field
+# Capacitor arrays
 # ============================================================================
 #
-# Every bank and bridge is a block of three rows of unit plates in which
-# its C and 3C plates share one centroid; odd counts take a centre plate
-# and two mirrored triples, the rest go in mirrored pairs, and the cells
-# left over are dummies. Blocks are packed in shelves of three rows, gaps
-# are filled with dummies, and one ring of dummies surrounds the field.
-# Dummies are small plates: the kit's recommended MIM total for a chip
-# (MIM.gR) leaves too little area for full-size ones.
-# Top plates join TopMetal2 tracks and bottom plates Metal4 tracks, each
-# row its own, all leaving the field to the left.
+# Each bank and bridge is one block of unit plates in which its C and 3C
+# plates share one centroid, drawn from the pattern table below: rows from
+# the top, columns from the core's axis outward, F a fixed plate, S a
+# switched one, d a dummy on VSS, X and Y dummies on a bridge's fixed and
+# switched bottom nets. Every dummy has its two plates shorted. Lower-case
+# dummies are small plates: the kit's recommended MIM total for a chip
+# (MIM.gR) leaves too little area for full-size ones everywhere. A ring of
+# small dummies surrounds every block.
+# Bottom plates of one net join by short Metal5 bridges between neighbours,
+# so no wire runs under a plate of another net, and top plates of one net
+# join by a TopMetal2 track along each row. The blocks of one side form one
+# cell, which is placed once on each side of the axis.
 
 set field_pitch 28.0
-set block_rows  3
-set offsets_tm2 {2.0 -2.0 6.0 -6.0 10.0 -10.0}
-set offsets_m4  {0.6 -0.6 3.2 -3.2 4.6 -4.6 7.2 -7.2 8.6 -8.6}
-set dummy_side 8.0
+set dummy_side  6.0
+set patterns [dict create \
+    xc1  {dFSFSdSSFSS SSSSSFSSSSd dSFSSSSFSFd} \
+    xcl2 {FSdSS SSFSd dSSSF} \
+    xc3  {FSSFSSdSFSFSS SSSSSSFSSSSSd dSFSFSSSSFSSF} \
+    xcl4 {SFSSFd SSSSSS dFSSFS} \
+    xc5  {dFSFSdSSFSS SSSSSFSSSSd dSFSSSSFSFd} \
+    xc2  {SSS FxF SSS} \
+    xc4  {ySy XFS Syy}]
 
-# Classes f, s and d of a block's cells, as a dict of {column row} -> class
-proc block_pattern {count} {
-    global block_rows
-    set rows $block_rows
-    set cells [expr {4 * $count + ($count % 2 ? 3 : 0)}]
-    set columns [expr {int(ceil($cells / double($rows)))}]
-    if {$count % 2 && $columns % 2 == 0} { incr columns }
-    set dummies [expr {$rows * $columns - 4 * $count}]
+# States of the bands from the top, and the blocks of each
+set band_plan {V1 {xc1} I2 {xcl2 xc2} V3 {xc3} I4 {xcl4 xc4} V5 {xc5}}
 
-    # Doubled coordinates about the centre
-    set free {}
-    for {set c 0} {$c < $columns} {incr c} {
-        for {set r 0} {$r < $rows} {incr r} {
-            lappend free [list [expr {2 * $c - ($columns - 1)}] [expr {2 * $r - ($rows - 1)}]]
-        }
-    }
-    set classes [dict create]
-    set need [dict create f $count s [expr {3 * $count}] d $dummies]
-    if {$rows % 2 && $columns % 2} {
-        set centre [expr {$count % 2 ? "f" : "d"}]
-        dict set classes {0 0} $centre
-        dict incr need $centre -1
-    }
-    if {$count % 2} {
-        foreach cell {{2 0} {-2 2} {0 -2}} {
-            dict set classes $cell d
-            dict set classes [list [expr {-[lindex $cell 0]}] [expr {-[lindex $cell 1]}]] s
-        }
-        dict incr need d -3
-        dict incr need s -3
-    }
 
-    # Mirrored pairs, spread by the largest share still owed
-    set pairs {}
-    foreach cell $free {
-        lassign $cell x y
-        if {[dict exists $classes $cell]} { continue }
-        if {$x > 0 || ($x == 0 && $y > 0)} { lappend pairs $cell }
+# Bottom-plate net of each class of cell
+proc bottom_class {kind class} {
+    if {$kind eq "cap_bank"} {
+        return [dict get {F ground d ground S switched} $class]
     }
-    set owed [dict create f [expr {[dict get $need f] / 2}] s [expr {[dict get $need s] / 2}] \
-                          d [expr {[dict get $need d] / 2}]]
-    set total [expr {[dict get $owed f] + [dict get $owed s] + [dict get $owed d]}]
-    if {$total != [llength $pairs] || [dict get $need f] % 2 || [dict get $need s] % 2 || [dict get $need d] % 2} {
-        error "volgmlp_core.tcl: no common-centroid pattern for $count plates in $rows by $columns"
-    }
-    set given [dict create f 0 s 0 d 0]
-    set k 0
-    foreach cell [lsort -command pair_order $pairs] {
-        incr k
-        set best ""
-        foreach class {f s d} {
-            if {[dict get $given $class] >= [dict get $owed $class]} { continue }
-            set lag [expr {$k * [dict get $owed $class] / double($total) - [dict get $given $class]}]
-            if {$best eq "" || $lag > $best_lag} {
-                set best $class
-                set best_lag $lag
+    return [dict get {F fixed X fixed x fixed S switched Y switched y switched} $class]
+}
+
+proc is_small {class} {
+    expr {$class in {d x y}}
+}
+
+# Groups of 4-connected cells with the same bottom net, as {net cells}
+proc bottom_groups {kind cells} {
+    set seen [dict create]
+    set groups {}
+    dict for {cell class} $cells {
+        if {[dict exists $seen $cell]} { continue }
+        set net [bottom_class $kind $class]
+        set group {}
+        set queue [list $cell]
+        dict set seen $cell 1
+        while {[llength $queue] > 0} {
+            set queue [lassign $queue current]
+            lappend group $current
+            lassign $current i j
+            foreach next [list [list [expr {$i + 1}] $j] [list [expr {$i - 1}] $j] \
+                               [list $i [expr {$j + 1}]] [list $i [expr {$j - 1}]]] {
+                if {![dict exists $cells $next] || [dict exists $seen $next]} { continue }
+                if {[bottom_class $kind [dict get $cells $next]] ne $net} { continue }
+                dict set seen $next 1
+                lappend queue $next
             }
         }
-        dict incr given $best
-        dict set classes $cell $best
-        dict set classes [list [expr {-[lindex $cell 0]}] [expr {-[lindex $cell 1]}]] $best
+        lappend groups [list $net $group]
     }
-
-    set pattern [dict create]
-    dict for {cell class} $classes {
-        lassign $cell x y
-        dict set pattern [list [expr {($x + $columns - 1) / 2}] [expr {($y + $rows - 1) / 2}]] $class
-    }
-    return [dict create columns $columns pattern $pattern]
+    return $groups
 }
 
-proc pair_order {a b} {
-    set ka [expr {[lindex $a 0] * 100 + [lindex $a 1]}]
-    set kb [expr {[lindex $b 0] * 100 + [lindex $b 1]}]
-    expr {$ka < $kb ? -1 : ($ka > $kb ? 1 : 0)}
-}
+# Reads a block's pattern and checks its counts, its centroids and the
+# Metal5 paths of its bottom nets; returns the cells as {i j} -> class
+# with i counted outward and j downward, and the cells that the bottom
+# nets leave from.
+proc read_pattern {block rows} {
+    set name  [dict get $block name]
+    set kind  [dict get $block kind]
+    set allowed [expr {$kind eq "cap_bank" ? "FSd" : "FSXYxy"}]
+    set columns [string length [lindex $rows 0]]
+    set count [llength $rows]
+    set middle [expr {($count - 1) / 2}]
+    if {$count % 2 == 0} {
+        error "volgmlp_core.tcl: the pattern of $name has no middle row"
+    }
+    set cells [dict create]
+    for {set j 0} {$j < $count} {incr j} {
+        set row [lindex $rows $j]
+        if {[string length $row] != $columns} {
+            error "volgmlp_core.tcl: the rows of the $name pattern differ in length"
+        }
+        for {set i 0} {$i < $columns} {incr i} {
+            set class [string index $row $i]
+            if {[string first $class $allowed] < 0} {
+                error "volgmlp_core.tcl: the $name pattern holds '$class', not one of $allowed"
+            }
+            dict set cells [list $i $j] $class
+        }
+    }
 
-# Checks that both classes of a pattern share the block's centre.
-proc check_centroid {name pattern columns} {
-    global block_rows
-    foreach class {f s d} {
+    # Counts and centroids
+    foreach {class key} {F fixed_count S switched_count} {
+        set n 0
         set sx 0.0
         set sy 0.0
-        set n 0
-        dict for {cell value} $pattern {
+        dict for {cell value} $cells {
             if {$value ne $class} { continue }
-            set sx [expr {$sx + [lindex $cell 0] - ($columns - 1) / 2.0}]
-            set sy [expr {$sy + [lindex $cell 1] - ($block_rows - 1) / 2.0}]
             incr n
+            set sx [expr {$sx + [lindex $cell 0] - ($columns - 1) / 2.0}]
+            set sy [expr {$sy + [lindex $cell 1] - ($count - 1) / 2.0}]
         }
-        if {$n > 0 && (abs($sx) > 1e-9 || abs($sy) > 1e-9)} {
+        if {$n != [dict get $block $key]} {
+            error "volgmlp_core.tcl: the $name pattern holds $n $class plates, the schematic [dict get $block $key]"
+        }
+        if {abs($sx) > 1e-9 || abs($sy) > 1e-9} {
             error "volgmlp_core.tcl: the $class plates of $name are off the centre by ($sx, $sy)"
         }
     }
-}
 
-# Shelves: blocks in first-fit order of falling width, at most one bridge
-# in a shelf (a bridge's two top nets take two TopMetal2 tracks), and the
-# field widened until it is about as tall as it is wide
-proc pack_blocks {blocks} {
-    global block_rows
-    set total 0
-    set widest 0
-    foreach block $blocks {
-        incr total [dict get $block columns]
-        set widest [expr {max($widest, [dict get $block columns])}]
-    }
-    set order [lmap item [lsort -integer -decreasing -index 1 \
-        [lmap b $blocks {list $b [dict get $b columns]}]] {lindex $item 0}]
-    for {set width $widest} {1} {incr width} {
-        set shelves {}
-        set used {}
-        set bridged {}
-        foreach block $order {
-            set bridge [expr {[dict get $block kind] eq "cap_bridge"}]
-            set placed 0
-            for {set s 0} {$s < [llength $shelves]} {incr s} {
-                if {[lindex $used $s] + [dict get $block columns] > $width} { continue }
-                if {[llength [lindex $shelves $s]] >= $block_rows} { continue }
-                if {$bridge && [lindex $bridged $s]} { continue }
-                dict set block column [expr {[lindex $used $s] + 1}]
-                lset shelves $s [concat [lindex $shelves $s] [list $block]]
-                lset used $s [expr {[lindex $used $s] + [dict get $block columns]}]
-                lset bridged $s [expr {[lindex $bridged $s] || $bridge}]
-                set placed 1
-                break
-            }
-            if {!$placed} {
-                dict set block column 1
-                lappend shelves [list $block]
-                lappend used [dict get $block columns]
-                lappend bridged $bridge
-            }
+    # Bottom nets: VSS groups reach the ring, each other group leaves the
+    # block through a full-size plate of the inner column
+    set exits [dict create]
+    set groups [bottom_groups $kind $cells]
+    set switched_groups 0
+    foreach item $groups {
+        lassign $item net group
+        set inner {}
+        foreach cell [lsort -integer -index 1 $group] {
+            if {[lindex $cell 0] == 0 && ![is_small [dict get $cells $cell]]} { lappend inner $cell }
         }
-        if {$block_rows * [llength $shelves] <= $width + 2} {
-            return [dict create width $width shelves $shelves]
-        }
-    }
-}
-
-# Nets of one unit by class
-proc unit_nets {block class} {
-    switch -- $class {
-        f { list [dict get $block fixed_top] [dict get $block fixed_bottom] }
-        s { list [dict get $block switched_top] [dict get $block switched_bottom] }
-        default { list VSS VSS }
-    }
-}
-
-# Offsets of a row's nets on one layer, the smallest plates nearest the centre
-proc assign_offsets {needs offsets layer row} {
-    set order [lsort -real -index 1 [lmap {net half} $needs {list $net $half}]]
-    if {[llength $order] > [llength $offsets]} {
-        error "volgmlp_core.tcl: row $row needs [llength $order] $layer tracks, more than [llength $offsets]"
-    }
-    set result [dict create]
-    foreach item $order offset [lrange $offsets 0 [expr {[llength $order] - 1}]] {
-        dict set result [lindex $item 0] $offset
-    }
-    return $result
-}
-
-proc draw_field {fx fy blocks} {
-    global field_pitch block_rows offsets_tm2 offsets_m4 mim_area dummy_side
-    set packing [pack_blocks $blocks]
-    set width   [dict get $packing width]
-    set shelves [dict get $packing shelves]
-    set columns [expr {$width + 2}]
-    set rows    [expr {$block_rows * [llength $shelves] + 2}]
-
-    # Units of every cell: {block class side} by {column row}
-    set units [dict create]
-    for {set c 0} {$c < $columns} {incr c} {
-        for {set r 0} {$r < $rows} {incr r} {
-            dict set units [list $c $r] [list "" d $dummy_side]
-        }
-    }
-    set device_rows {}
-    for {set s 0} {$s < [llength $shelves]} {incr s} {
-        set shelf [lindex $shelves $s]
-        set row0 [expr {1 + $block_rows * $s}]
-        set k 0
-        foreach block $shelf {
-            dict for {cell class} [dict get $block pattern] {
-                lassign $cell c r
-                set side [dict get [dict create f [dict get $block fixed_side] \
-                    s [dict get $block switched_side] d $dummy_side] $class]
-                dict set units [list [expr {[dict get $block column] + $c}] [expr {$row0 + $r}]] \
-                    [list $block $class $side]
-            }
-            lappend device_rows [list $block [expr {$row0 + $k}] $row0]
-            incr k
-        }
-    }
-
-    # Track offsets per row
-    set track_tm2 [dict create]
-    set track_m4  [dict create]
-    for {set r 0} {$r < $rows} {incr r} {
-        set top_needs [dict create]
-        set bottom_needs [dict create]
-        for {set c 0} {$c < $columns} {incr c} {
-            lassign [dict get $units [list $c $r]] block class side
-            lassign [unit_nets $block $class] top bottom
-            foreach {needs net} [list top_needs $top bottom_needs $bottom] {
-                if {![dict exists [set $needs] $net] || [dict get [set $needs] $net] > $side} {
-                    dict set $needs $net $side
+        switch -- $net {
+            ground {
+                set edge 0
+                foreach cell $group {
+                    lassign $cell i j
+                    if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $count - 1} { set edge 1 }
+                }
+                if {!$edge} {
+                    error "volgmlp_core.tcl: the VSS plates of $name at [lindex $group 0] reach no ring"
                 }
             }
-        }
-        dict set track_tm2 $r [assign_offsets $top_needs $offsets_tm2 TopMetal2 $r]
-        dict set track_m4  $r [assign_offsets $bottom_needs $offsets_m4 Metal4 $r]
-    }
-
-    # Plates and their vias
-    set reach [dict create]
-    dict for {cell unit} $units {
-        lassign $cell c r
-        lassign $unit block class side
-        lassign [unit_nets $block $class] top bottom
-        set cx [expr {$fx + ($c + 0.5) * $field_pitch}]
-        set cy [expr {$fy + ($r + 0.5) * $field_pitch}]
-        set half [expr {$side / 2.0}]
-        set mim [generated cap_cmim w $side l $side]
-        place $mim [expr {$cx - $half - 0.6}] [expr {$cy - $half - 0.6}]
-        set kind [expr {$class eq "d" ? "dummy" : "plates"}]
-        dict set mim_area $kind [expr {[dict get $mim_area $kind] + $side * $side}]
-
-        set ty [expr {$cy + [dict get $track_tm2 $r $top]}]
-        if {abs([dict get $track_tm2 $r $top]) + 0.95 > $half - 0.2} {
-            error "volgmlp_core.tcl: the TopVia2 of $top misses the $side um plate in row $r"
-        }
-        stack $cx $ty 6 7
-        set by [expr {$cy + [dict get $track_m4 $r $bottom]}]
-        stack $cx $by 4 5
-        foreach {layer net y} [list 7 $top $ty 4 $bottom $by] {
-            set key [list $layer $net $r]
-            if {![dict exists $reach $key] || [dict get $reach $key x] < $cx} {
-                dict set reach $key [dict create x $cx y $y]
+            switched {
+                incr switched_groups
+                if {$kind eq "cap_bank"} {
+                    if {[list 0 $middle] ni $inner} {
+                        error "volgmlp_core.tcl: the switched plates of $name do not reach the middle of the inner column"
+                    }
+                    dict lappend exits switched [list 0 $middle]
+                } else {
+                    set outside [lsearch -all -inline -not -index 1 $inner $middle]
+                    if {[llength $outside] == 0} {
+                        error "volgmlp_core.tcl: a switched group of $name has no exit above or below the middle row"
+                    }
+                    dict lappend exits switched [lindex $outside 0]
+                }
+            }
+            fixed {
+                if {[dict exists $exits fixed] || [list 0 $middle] ni $inner} {
+                    error "volgmlp_core.tcl: the fixed bottom plates of $name do not form one group through the middle of the inner column"
+                }
+                dict set exits fixed [list [list 0 $middle]]
             }
         }
     }
-    return [dict create reach $reach device_rows $device_rows \
-        x1 [expr {$fx + $columns * $field_pitch}] y1 [expr {$fy + $rows * $field_pitch}] \
-        columns $columns rows $rows]
+    if {$kind eq "cap_bank" && $switched_groups != 1} {
+        error "volgmlp_core.tcl: the switched plates of $name form $switched_groups groups, not one"
+    }
+    if {$kind eq "cap_bridge"} {
+        dict for {cell class} $cells {
+            if {$class eq "F" && [lindex $cell 1] != $middle} {
+                error "volgmlp_core.tcl: a fixed plate of $name lies off its middle row"
+            }
+        }
+        if {[string first S [lindex $rows 0]] < 0} {
+            error "volgmlp_core.tcl: the top row of $name holds no switched plate"
+        }
+    }
+    dict create cells $cells columns $columns rows $count middle $middle exits $exits
 }
 
+# Small dummy with its top plate shorted to the bottom one by a TopVia1
+# tab on its outer side
+proc small_dummy {} {
+    global dummy_side
+    set name dummy_tied
+    if {$name in [cellname list allcells]} {
+        return $name
+    }
+    set mim [generated cap_cmim w $dummy_side l $dummy_side]
+    set parent [cellname list window]
+    load $name -silent
+    set half [expr {$dummy_side / 2.0 + 0.6}]
+    place $mim [expr {-$half}] [expr {-$half}]
+    rect metal5 [expr {$half - 0.6}] -1.0 [expr {$half + 3.0}] 1.0
+    rect metal6 [expr {$dummy_side / 2.0 - 1.0}] -1.0 [expr {$half + 3.0}] 1.0
+    square via5 [expr {$half + 2.0}] 0.0 0.31
+    load $parent
+    return $name
+}
+
+# Plate of one cell at (x, y); returns the half side of its Metal5.
+proc draw_plate {class side x y} {
+    global mim_area dummy_side
+    if {[is_small $class]} {
+        place_origin [small_dummy] $x $y
+        dict set mim_area dummy [expr {[dict get $mim_area dummy] + $dummy_side * $dummy_side}]
+        return [expr {$dummy_side / 2.0 + 0.6}]
+    }
+    set half [expr {$side / 2.0}]
+    place [generated cap_cmim w $side l $side] [expr {$x - $half - 0.6}] [expr {$y - $half - 0.6}]
+    set kind [expr {$class in {F S} ? "plates" : "dummy"}]
+    dict set mim_area $kind [expr {[dict get $mim_area $kind] + $side * $side}]
+    return [expr {$half + 0.6}]
+}
+
+# Metal5 between two neighbouring plates, on the line through both centres
+proc plate_bridge {x1 y1 half1 x2 y2 half2} {
+    if {abs($y1 - $y2) < 1e-6} {
+        set left  [expr {min($x1 + $half1, $x2 + $half2)}]
+        set right [expr {max($x1 - $half1, $x2 - $half2)}]
+        rect metal5 [expr {$left - 0.5}] [expr {$y1 - 1.0}] [expr {$right + 0.5}] [expr {$y1 + 1.0}]
+    } else {
+        set low  [expr {min($y1 + $half1, $y2 + $half2)}]
+        set high [expr {max($y1 - $half1, $y2 - $half2)}]
+        rect metal5 [expr {$x1 - 1.0}] [expr {$low - 0.5}] [expr {$x1 + 1.0}] [expr {$high + 0.5}]
+    }
+}
+
+# TopVia1 tab that shorts a full-size dummy's plates, over the Metal5
+# bridge to a neighbour (dx, dy) on the same bottom net
+proc dummy_tab {x y side dx dy} {
+    set edge [expr {$side / 2.0}]
+    set near [expr {$edge - 1.0}]
+    set far  [expr {$edge + 2.5}]
+    set via  [expr {$edge + 1.6}]
+    if {$dx != 0} {
+        rect metal6 [expr {$x + $dx * $near}] [expr {$y - 1.0}] [expr {$x + $dx * $far}] [expr {$y + 1.0}]
+        square via5 [expr {$x + $dx * $via}] $y 0.31
+    } else {
+        rect metal6 [expr {$x - 1.0}] [expr {$y + $dy * $near}] [expr {$x + 1.0}] [expr {$y + $dy * $far}]
+        square via5 $x [expr {$y + $dy * $via}] 0.31
+    }
+}
 # ============================================================================
 # Range switches
 # ============================================================================
@@ -785,7 +814,7 @@ proc draw_switches {block x yc} {
             set ax [expr {$ax + 2.0}]
             set pmos_start $ax
         }
-        set ay [expr {$yc - $wf / 2.0}]
+        set ay [grid [expr {$yc - $wf / 2.0}]]
         set cell [generated $model w $wf l $l nf $nf m 1 viasrc 0 viadrn 0 viagate 0 botc 0]
         if {$model eq "sg13_hv_nmos"} {
             place $cell $ax [expr {$ay - 0.18}]
@@ -857,6 +886,364 @@ proc extend {track x} {
 }
 
 # ============================================================================
+# One side of the capacitor arrays
+# ============================================================================
+#
+# Drawn for the N side, right of the axis; the P side is its mirror image.
+# From the axis outward: the switch column with its global lines, then
+# ring column 0 and the blocks of each band, a bridge behind its band's
+# bank with its switches in a slot between the two.
+
+proc field_x {column} {
+    global x_column0 field_pitch
+    expr {$x_column0 + $column * $field_pitch}
+}
+
+proc field_y {row} {
+    global field_top field_pitch
+    expr {$field_top - $row * $field_pitch}
+}
+
+proc draw_half {} {
+    global band_plan patterns blocks_by_name x_trunk_switch y_bus field_rows
+
+    # Blocks, slots and rings on the grid
+    set grid_cells [dict create]
+    set slots [dict create]
+    set placed {}
+    set band 0
+    foreach {state names} $band_plan {
+        set row0 [expr {4 * $band + 1}]
+        set column 1
+        set bank_end ""
+        foreach name $names {
+            set block [dict get $blocks_by_name ${name}_n]
+            set shape [read_pattern $block [dict get $patterns $name]]
+            if {[dict get $block kind] eq "cap_bridge"} {
+                if {$bank_end eq ""} {
+                    error "volgmlp_core.tcl: the bridge $name stands in a band without a bank"
+                }
+                foreach slot_column [list $column [expr {$column + 1}]] {
+                    for {set r $row0} {$r < $row0 + 3} {incr r} {
+                        dict set slots [list $slot_column $r] 1
+                    }
+                }
+                set column [expr {$column + 3}]
+            }
+            dict for {cell class} [dict get $shape cells] {
+                lassign $cell i j
+                dict set grid_cells [list [expr {$column + $i}] [expr {$row0 + $j}]] $class
+            }
+            lappend placed [dict create name $name block $block shape $shape band $band \
+                column $column row0 $row0 bank_end $bank_end]
+            set column [expr {$column + [dict get $shape columns]}]
+            if {[dict get $block kind] eq "cap_bank"} { set bank_end $column }
+            incr column
+        }
+        incr band
+    }
+    set ring [dict create]
+    dict for {cell value} $grid_cells {
+        lassign $cell c r
+        foreach dc {-1 0 1} {
+            foreach dr {-1 0 1} {
+                set next [list [expr {$c + $dc}] [expr {$r + $dr}]]
+                if {[dict exists $grid_cells $next] || [dict exists $slots $next]} { continue }
+                dict set ring $next 1
+            }
+        }
+    }
+
+    # Ring dummies, each tied to the VSS grid on Metal2 below it
+    dict for {cell value} $ring {
+        lassign $cell c r
+        draw_plate d 0 [field_x $c] [field_y $r]
+        stack [field_x $c] [field_y $r] 2 5
+    }
+    dict for {cell value} $ring {
+        lassign $cell c r
+        if {[dict exists $ring [list [expr {$c + 1}] $r]]} {
+            hwire metal2 [field_y $r] [field_x $c] [field_x [expr {$c + 1}]] 0.4
+        }
+        if {[dict exists $ring [list $c [expr {$r + 1}]]]} {
+            vwire metal2 [field_x $c] [field_y $r] [field_y [expr {$r + 1}]] 0.4
+        }
+        if {$c == 0 && $r % 4 == 0} {
+            hwire metal2 [field_y $r] [dict get $x_trunk_switch VSS] [field_x 0] 0.4
+            stack [dict get $x_trunk_switch VSS] [field_y $r] 2 3
+        }
+    }
+
+    foreach item $placed {
+        draw_block $item
+    }
+
+    # Global lines of the switch column, up to their bus tracks
+    dict for {net x} $x_trunk_switch {
+        vwire metal3 $x [expr {[field_y [expr {$field_rows - 1}]] - 10.0}] [dict get $y_bus $net] 0.8
+    }
+}
+
+# Centre of cell (i, j) of a placed block
+proc cell_x {item i} { field_x [expr {[dict get $item column] + $i}] }
+proc cell_y {item j} { field_y [expr {[dict get $item row0] + $j}] }
+
+# Plates and Metal5 bridges of one placed block, then its wiring
+proc draw_block {item} {
+    global field_pitch dummy_side
+    set block  [dict get $item block]
+    set shape  [dict get $item shape]
+    set kind   [dict get $block kind]
+    set cells  [dict get $shape cells]
+    set columns [dict get $shape columns]
+    set rows   [dict get $shape rows]
+
+    # Plates
+    set halves [dict create]
+    dict for {cell class} $cells {
+        lassign $cell i j
+        set side [dict get $block [expr {$class eq "F" ? "fixed_side" : "switched_side"}]]
+        dict set halves $cell [draw_plate $class $side [cell_x $item $i] [cell_y $item $j]]
+    }
+
+    # Metal5 between neighbours on one bottom net, and from plates on VSS
+    # at the block's edge to the ring
+    set ring_half [expr {$dummy_side / 2.0 + 0.6}]
+    dict for {cell class} $cells {
+        lassign $cell i j
+        set x [cell_x $item $i]
+        set y [cell_y $item $j]
+        set net [bottom_class $kind $class]
+        foreach next [list [list [expr {$i + 1}] $j] [list $i [expr {$j + 1}]]] {
+            if {![dict exists $cells $next]} { continue }
+            if {[bottom_class $kind [dict get $cells $next]] ne $net} { continue }
+            lassign $next ni nj
+            plate_bridge $x $y [dict get $halves $cell] \
+                [cell_x $item $ni] [cell_y $item $nj] [dict get $halves $next]
+        }
+        if {$class in {X Y}} {
+            set tab ""
+            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                set next [list [expr {$i + $di}] [expr {$j + $dj}]]
+                if {[dict exists $cells $next] && [bottom_class $kind [dict get $cells $next]] eq $net} {
+                    set tab [list $di [expr {-$dj}]]
+                    break
+                }
+            }
+            if {$tab eq ""} {
+                error "volgmlp_core.tcl: the dummy $cell of [dict get $block name] has no neighbour on its net"
+            }
+            dummy_tab $x $y [dict get $block switched_side] {*}$tab
+        }
+        if {$net ne "ground"} { continue }
+        set half [dict get $halves $cell]
+        if {$j == 0} {
+            plate_bridge $x $y $half $x [expr {$y + $field_pitch}] $ring_half
+        } elseif {$j == $rows - 1} {
+            plate_bridge $x $y $half $x [expr {$y - $field_pitch}] $ring_half
+        } elseif {$i == 0} {
+            plate_bridge $x $y $half [expr {$x - $field_pitch}] $y $ring_half
+        } elseif {$i == $columns - 1} {
+            plate_bridge $x $y $half [expr {$x + $field_pitch}] $y $ring_half
+        }
+    }
+
+    if {$kind eq "cap_bank"} {
+        draw_bank_wiring $item $halves
+    } else {
+        draw_bridge_wiring $item $halves
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bank: top plates to the state's track, bottom plates to the range switch
+# ----------------------------------------------------------------------------
+
+# Bottom net's exit, above the ring dummy of column 0
+set exit_rise 9.0
+
+proc draw_bank_wiring {item halves} {
+    global x_stack own_half x_switch x_trunk_switch exit_rise
+    set block [dict get $item block]
+    set shape [dict get $item shape]
+    set cells [dict get $shape cells]
+    set rows  [dict get $shape rows]
+    set y_mid [cell_y $item [dict get $shape middle]]
+
+    # TopMetal2 along each row, joined at the inner edge, out to the axis
+    set x_join [expr {[cell_x $item 0] - 8.0}]
+    set y_low  $y_mid
+    set y_high $y_mid
+    for {set j 0} {$j < $rows} {incr j} {
+        set y [cell_y $item $j]
+        set x_end ""
+        dict for {cell class} $cells {
+            if {[lindex $cell 1] != $j || $class ni {F S}} { continue }
+            set x [cell_x $item [lindex $cell 0]]
+            stack $x $y 6 7
+            if {$x_end eq "" || $x > $x_end} { set x_end $x }
+        }
+        if {$x_end eq ""} { continue }
+        hwire metal7 $y $x_join $x_end 2.0
+        set y_low  [expr {min($y_low, $y)}]
+        set y_high [expr {max($y_high, $y)}]
+    }
+    vwire metal7 $x_join $y_low $y_high 2.0
+    hwire metal7 $y_mid $x_stack $x_join 2.0
+    set half [lindex $own_half [dict get $item band]]
+    vwire metal7 $x_stack [expr {$y_mid - $half}] [expr {$y_mid + $half}] 2.0
+
+    # Range switch, its drain on the line of the bottom net's exit
+    set y_exit [expr {$y_mid + $exit_rise}]
+    set y_switch [expr {$y_exit + 6.475}]
+    set tracks [draw_switches $block $x_switch $y_switch]
+    set bottom [dict get $block switched_bottom]
+    if {abs([lindex [dict get $tracks $bottom] 0] - $y_exit) > 1e-6} {
+        error "volgmlp_core.tcl: the drain track of [dict get $block name] misses its exit"
+    }
+    set x_exit [expr {[field_x 0] - 16.0}]
+    dict for {net track} $tracks {
+        lassign $track y low high
+        if {$net eq $bottom} {
+            hwire metal2 $y $low $x_exit 0.4
+            stack $x_exit $y 2 5
+            set x_plate [expr {[cell_x $item 0] - [dict get $halves [list 0 [dict get $shape middle]]]}]
+            rect metal5 [expr {$x_exit - 0.5}] [expr {$y - 1.0}] [expr {$x_plate + 0.5}] [expr {$y + 1.0}]
+        } elseif {[dict exists $x_trunk_switch $net]} {
+            set x_trunk [dict get $x_trunk_switch $net]
+            hwire metal2 $y $x_trunk $high 0.4
+            stack $x_trunk $y 2 3
+        } else {
+            error "volgmlp_core.tcl: the bank switch net $net has no route"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bridge: plates to the slot, fixed plates linked to the banks above and below
+# ----------------------------------------------------------------------------
+
+set bridge_offset 4.5
+
+proc draw_bridge_wiring {item halves} {
+    global field_pitch x_trunk_switch exit_rise bridge_offset band_plan
+    set block [dict get $item block]
+    set shape [dict get $item shape]
+    set cells [dict get $shape cells]
+    set rows  [dict get $shape rows]
+    set columns [dict get $shape columns]
+    set middle [dict get $shape middle]
+    set y_mid [cell_y $item $middle]
+    set band  [dict get $item band]
+
+    # Exit lines in the slot, from the bridge inward
+    set x_ring [field_x [expr {[dict get $item column] - 1}]]
+    set x_bank_ring [field_x [dict get $item bank_end]]
+    set u [dict create switched_bottom [expr {$x_ring - 15.0}] switched_top [expr {$x_ring - 19.0}] \
+                       fixed_top [expr {$x_ring - 23.0}] fixed_bottom [expr {$x_ring - 27.0}]]
+
+    # Fixed top plates: one track on the middle row, linked up to the bank above
+    set y_fixed_top [expr {$y_mid + $bridge_offset}]
+    set x_end ""
+    dict for {cell class} $cells {
+        if {$class ne "F"} { continue }
+        set x [cell_x $item [lindex $cell 0]]
+        stack $x $y_fixed_top 6 7
+        if {$x_end eq "" || $x > $x_end} { set x_end $x }
+    }
+    set x_fixed_top [dict get $u fixed_top]
+    hwire metal7 $y_fixed_top $x_fixed_top $x_end 2.0
+    stack $x_fixed_top $y_fixed_top 3 7
+    vwire metal7 $x_fixed_top $y_fixed_top [field_y [expr {4 * $band - 1}]] 2.0
+
+    # Switched top plates: a track on each row, joined at the outer edge,
+    # out along the top row
+    set x_join [expr {[cell_x $item [expr {$columns - 1}]] + 8.0}]
+    set y_joined {}
+    for {set j 0} {$j < $rows} {incr j} {
+        set y [expr {[cell_y $item $j] - $bridge_offset}]
+        set x_start ""
+        dict for {cell class} $cells {
+            if {[lindex $cell 1] != $j || $class ne "S"} { continue }
+            set x [cell_x $item [lindex $cell 0]]
+            stack $x $y 6 7
+            if {$x_start eq "" || $x < $x_start} { set x_start $x }
+        }
+        if {$x_start eq ""} { continue }
+        if {$j == 0} { set x_start [dict get $u switched_top] }
+        hwire metal7 $y $x_start $x_join 2.0
+        lappend y_joined $y
+    }
+    vwire metal7 $x_join [tcl::mathfunc::min {*}$y_joined] [tcl::mathfunc::max {*}$y_joined] 2.0
+    set y_switched_top [expr {[cell_y $item 0] - $bridge_offset}]
+    stack [dict get $u switched_top] $y_switched_top 3 7
+
+    # Fixed bottom plates: Metal5 out of the middle row, linked down to the
+    # bank below
+    set y_fixed_bottom [expr {$y_mid + $exit_rise}]
+    set x_fixed_bottom [dict get $u fixed_bottom]
+    set x_plate [expr {[cell_x $item 0] - [dict get $halves [list 0 $middle]]}]
+    rect metal5 [expr {$x_fixed_bottom - 0.5}] [expr {$y_fixed_bottom - 1.0}] \
+                [expr {$x_plate + 0.5}] [expr {$y_fixed_bottom + 1.0}]
+    stack $x_fixed_bottom $y_fixed_bottom 3 7
+    vwire metal7 $x_fixed_bottom $y_fixed_bottom [field_y [expr {4 * $band + 5}]] 2.0
+
+    # Switched bottom plates: Metal5 out of each group
+    set x_switched_bottom [dict get $u switched_bottom]
+    set y_switched_bottom {}
+    foreach cell [dict get $shape exits switched] {
+        set y [expr {[cell_y $item [lindex $cell 1]] + $exit_rise}]
+        set x_plate [expr {[cell_x $item 0] - [dict get $halves $cell]}]
+        rect metal5 [expr {$x_switched_bottom - 0.5}] [expr {$y - 1.0}] [expr {$x_plate + 0.5}] [expr {$y + 1.0}]
+        stack $x_switched_bottom $y 3 5
+        lappend y_switched_bottom $y
+    }
+
+    # Switches in the slot
+    set x_devices [expr {$x_bank_ring + 22.0}]
+    set y_switch [expr {$y_mid - 6.0}]
+    if {$x_devices + [switch_row_width $block] + 1.0 > $x_fixed_bottom - 1.5} {
+        error "volgmlp_core.tcl: the switches of [dict get $block name] do not fit their slot"
+    }
+    set tracks [draw_switches $block $x_devices $y_switch]
+    set roles [dict create [dict get $block fixed_top] fixed_top [dict get $block fixed_bottom] fixed_bottom \
+        [dict get $block switched_top] switched_top [dict get $block switched_bottom] switched_bottom]
+    set ends [dict create fixed_top $y_fixed_top fixed_bottom $y_fixed_bottom switched_top $y_switched_top]
+    set y_separator [field_y [expr {4 * $band}]]
+    set drops {RANGE_H RANGE_L AGND VDD}
+    dict for {net track} $tracks {
+        lassign $track y low high
+        if {[dict exists $roles $net]} {
+            set role [dict get $roles $net]
+            set x [dict get $u $role]
+            hwire metal2 $y $low $x 0.4
+            stack $x $y 2 3
+            if {$role eq "switched_bottom"} {
+                set span [concat $y_switched_bottom $y]
+                vwire metal3 $x [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] 0.4
+            } else {
+                vwire metal3 $x $y [dict get $ends $role] 0.4
+            }
+        } elseif {$net eq "VSS"} {
+            hwire metal2 $y $x_bank_ring $high 0.4
+        } elseif {$net in $drops} {
+            # Lines from the switch column along the separator row above;
+            # the lowest line turns down first, so none crosses another.
+            set k [lsearch $drops $net]
+            set x [expr {$x_bank_ring + 15.0 + 2.0 * $k}]
+            set y_line [expr {$y_separator - 7.5 + 1.5 * $k}]
+            hwire metal2 $y $x $high 0.4
+            stack $x $y 2 4
+            vwire metal4 $x $y $y_line 0.4
+            hwire metal4 $y_line [dict get $x_trunk_switch $net] $x 0.4
+            stack [dict get $x_trunk_switch $net] $y_line 3 4
+        } else {
+            error "volgmlp_core.tcl: the bridge switch net $net has no route"
+        }
+    }
+}
+
+# ============================================================================
 # Core
 # ============================================================================
 
@@ -864,48 +1251,7 @@ load volgmlp_core -silent
 set mim_area [dict create plates 0.0 dummy 0.0 balance 0.0]
 
 # ----------------------------------------------------------------------------
-# Columns left of the field: switches, drops and side channel
-# ----------------------------------------------------------------------------
-set blocks [lmap block $blocks {
-    set shape [block_pattern [dict get $block fixed_count]]
-    check_centroid [dict get $block name] [dict get $shape pattern] [dict get $shape columns]
-    dict merge $block $shape
-}]
-
-set switch_globals {VSS VDD AGND RANGE_L RANGE_H}
-set x_globals [dict create]
-set k 0
-foreach net $switch_globals {
-    dict set x_globals $net [expr {3.0 + 1.5 * $k}]
-    incr k
-}
-set x_devices [expr {3.0 + 1.5 * [llength $switch_globals] + 2.0}]
-set device_width 0.0
-foreach block $blocks {
-    set device_width [expr {max($device_width, [switch_row_width $block])}]
-}
-set x_drop0 [expr {$x_devices + $device_width + 2.0}]
-# A shelf holds at most one bridge (two switch nets) and two banks.
-set drops_per_shelf 4
-set field_nets {}
-foreach block $blocks {
-    foreach key {fixed_top fixed_bottom switched_top switched_bottom} {
-        set net [dict get $block $key]
-        if {$net in $ports && $net ni $field_nets} { lappend field_nets $net }
-    }
-}
-if {"VSS" ni $field_nets} { lappend field_nets VSS }
-set x_side0 [expr {$x_drop0 + 2.5 * $drops_per_shelf + 2.0}]
-set x_lines [dict create]
-set k 0
-foreach net $field_nets {
-    dict set x_lines $net [expr {$x_side0 + 2.5 * $k}]
-    incr k
-}
-set fx [expr {$x_side0 + 2.5 * [llength $field_nets] + 2.0}]
-
-# ----------------------------------------------------------------------------
-# Transconductors
+# Composites of every pair
 # ----------------------------------------------------------------------------
 set frame {0 0 0 0}
 dict for {key pair} $pairs {
@@ -913,186 +1259,270 @@ dict for {key pair} $pairs {
     set frame [lmap old $frame new [list [expr {max($w1, $w3)}] [expr {max($l1, $l3)}] \
         [expr {max($w2, $w4)}] [expr {max($l2, $l4)}]] {expr {max($old, $new)}}]
 }
-set quads {}
-set wells {}
-set composite ""
-foreach key [dict keys $pairs] {
-    set pair [dict get $pairs $key]
+dict for {key pair} $pairs {
     lassign [dict get $pair p sizes] w1 l1 w2 l2 w3 l3 w4 l4 cbal1 cbal2
     if {$w1 != $w3 || $l1 != $l3 || $w2 != $w4 || $l2 != $l4 || $cbal1 != $cbal2} {
         error "volgmlp_core.tcl: the two composites of $key differ, which one cell cannot draw"
     }
-    set drawn [composite $w1 $l1 $w2 $l2 $cbal1]
-    if {$composite eq "" || [dict get $drawn width] > [dict get $composite width]} {
-        set composite $drawn
-    }
-    dict set pair composite $drawn
-    lappend quads $pair
+    dict set pairs $key composite [composite $w1 $l1 $w2 $l2 $cbal1]
     dict set mim_area balance [expr {[dict get $mim_area balance] + 4 * $cbal1 * $cbal1}]
 }
+set widths [lsort -unique [lmap key [dict keys $pairs] {dict get $pairs $key composite width}]]
+if {[llength $widths] != 1} {
+    error "volgmlp_core.tcl: the composites differ in outline ($widths)"
+}
+set quad_width [expr {2 * [lindex $widths 0]}]
+set composite_height [dict get [lindex [dict values $pairs] 0] composite height]
 
-# Quads of one size share the widest composite's column pitch.
-set quad_height [dict get [quad_geometry $composite] height]
-set gm_top [expr {$quad_rows * $quad_height}]
-set gm [dict create lines {} x_end 0]
-set column_pitch [expr {[dict get [quad_geometry $composite] width] + 2.0}]
-set columns [expr {int(ceil([llength $quads] / double($quad_rows)))}]
-set x_quads [expr {$fx + 8.0}]
-set gm_globals [dict create VSS [expr {$fx + 3.0}] VGN [expr {$fx + 4.0}] \
-                            VGP [expr {$fx + 5.0}] VDD [expr {$fx + 6.0}]]
-set gm_low [dict create]
-set gm_end [expr {$x_quads + $columns * $column_pitch}]
-for {set index 0} {$index < [llength $quads]} {incr index} {
-    set row    [expr {$index / $columns}]
-    set column [expr {$index % $columns}]
-    set pair [lindex $quads $index]
-    set x [expr {$x_quads + $column * $column_pitch}]
-    set y [expr {$gm_top - ($row + 1) * $quad_height}]
-    set drawn [draw_quad $pair [dict get $pair composite] $x $y $row]
-    lappend wells {*}[lrepeat 4 [dict get $pair composite ring]]
-    dict lappend gm lines {*}[dict get $drawn lines]
-    if {$column == 0} {
-        dict for {net ys} [dict get $drawn rails] {
-            foreach ry $ys {
-                hwire metal3 $ry [dict get $gm_globals $net] $gm_end 0.4
-                stack [dict get $gm_globals $net] $ry 3 4
-                dict set gm_low $net $ry
+set placed_pairs {}
+dict for {state sides} $row_plan {
+    foreach side $sides {
+        foreach key $side {
+            if {![dict exists $pairs $key]} {
+                error "volgmlp_core.tcl: the row plan names $key, which the schematic lacks"
             }
-        }
-        foreach ty [dict get $drawn taps] {
-            box values [grid $x_quads] [grid [expr {$ty - 0.15}]] [grid [expr {$gm_end - 1.0}]] [grid [expr {$ty + 0.15}]]
-            sg13g2::hvsubconn_draw
-        }
-    }
-}
-dict for {net gx} $gm_globals {
-    dict lappend gm lines [list $net $gx [dict get $gm_low $net]]
-}
-
-# ----------------------------------------------------------------------------
-# Bus
-# ----------------------------------------------------------------------------
-set bus_pitch 1.2
-set bus_y0 [expr {$gm_top + 3.0}]
-set bus_y [dict create]
-set index 0
-foreach port $ports {
-    dict set bus_y $port [expr {$bus_y0 + $index * $bus_pitch}]
-    incr index
-}
-set bus_top [expr {$bus_y0 + [llength $ports] * $bus_pitch}]
-
-foreach line [dict get $gm lines] {
-    lassign $line net lx ly
-    set ty [dict get $bus_y $net]
-    vwire metal4 $lx $ly $ty 0.4
-    stack $lx $ty 2 4
-}
-
-# ----------------------------------------------------------------------------
-# Field and switches
-# ----------------------------------------------------------------------------
-set fy [expr {$bus_top + 4.0}]
-set field [draw_field $fx $fy $blocks]
-
-# Drops: one Metal3 line per switch net, within its shelf
-set x_drops [dict create]
-set shelf_drops [dict create]
-foreach item [dict get $field device_rows] {
-    lassign $item block row row0
-    foreach key {switched_top switched_bottom} {
-        set net [dict get $block $key]
-        if {$net in $ports || [dict exists $x_drops $net]} { continue }
-        set j [expr {[dict exists $shelf_drops $row0] ? [dict get $shelf_drops $row0] : 0}]
-        if {$j >= $drops_per_shelf} {
-            error "volgmlp_core.tcl: the shelf at row $row0 has more than $drops_per_shelf switch nets"
-        }
-        dict set x_drops $net [expr {$x_drop0 + 2.5 * $j}]
-        dict set shelf_drops $row0 [expr {$j + 1}]
-    }
-}
-
-set spans [dict create]
-proc span {key y} {
-    global spans
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] low high
-        dict set spans $key [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set spans $key [list $y $y]
-    }
-}
-
-# Field tracks to their exits
-dict for {key target} [dict get $field reach] {
-    lassign $key layer net row
-    set y [dict get $target y]
-    if {[dict exists $x_lines $net]} {
-        set x_exit [dict get $x_lines $net]
-        span [list line $net] $y
-    } else {
-        set x_exit [dict get $x_drops $net]
-        span [list drop $net] $y
-    }
-    if {$layer == 7} {
-        hwire metal7 $y $x_exit [dict get $target x] 2.0
-        stack $x_exit $y 3 7
-    } else {
-        hwire metal4 $y $x_exit [dict get $target x] 0.5
-        stack $x_exit $y 3 4
-    }
-}
-
-# Switch rows
-foreach item [dict get $field device_rows] {
-    lassign $item block row row0
-    set yc [expr {$fy + ($row + 0.5) * $field_pitch}]
-    set tracks [draw_switches $block $x_devices $yc]
-    dict for {net track} $tracks {
-        lassign $track y low high
-        if {$net in $switch_globals} {
-            set x_exit [dict get $x_globals $net]
-            span [list global $net] $y
-        } elseif {[dict exists $x_lines $net]} {
-            set x_exit [dict get $x_lines $net]
-            span [list line $net] $y
-        } else {
-            set x_exit [dict get $x_drops $net]
-            span [list drop $net] $y
-        }
-        hwire metal2 $y [expr {min($low, $x_exit)}] [expr {max($high, $x_exit)}] 0.4
-        stack $x_exit $y 2 3
-    }
-}
-
-# Vertical lines: drops within their shelf, the rest down to the bus
-dict for {key range} $spans {
-    lassign $key kind net
-    lassign $range low high
-    switch -- $kind {
-        drop   { vwire metal3 [dict get $x_drops $net] $low $high 0.6 }
-        line   - global {
-            set lx [expr {$kind eq "line" ? [dict get $x_lines $net] : [dict get $x_globals $net]}]
-            set ty [dict get $bus_y $net]
-            vwire metal3 $lx $ty $high 0.6
-            stack $lx $ty 2 3
+            if {$key in $placed_pairs} {
+                error "volgmlp_core.tcl: the row plan places $key twice"
+            }
+            lappend placed_pairs $key
         }
     }
 }
+foreach key [dict keys $pairs] {
+    if {$key ni $placed_pairs} {
+        error "volgmlp_core.tcl: the row plan leaves out $key"
+    }
+}
 
 # ----------------------------------------------------------------------------
-# Bus tracks and port labels, in the order of the .subckt line
+# Floor plan
 # ----------------------------------------------------------------------------
-set x_bus_end [expr {max($gm_end, [dict get $field x1])}]
+set per_side 0
+dict for {state sides} $row_plan {
+    foreach side $sides { set per_side [expr {max($per_side, [llength $side])}] }
+}
+set x_rows [expr {$corridor_half + $per_side * $quad_width}]
+set x_trunk_centre [dict create VSS [expr {$x_rows + 3.0}] VGN [expr {$x_rows + 5.0}] \
+                                VGP [expr {$x_rows + 7.0}] VDD [expr {$x_rows + 9.0}]]
+set x_stack [expr {$x_rows + 14.0}]
+set x_trunk_switch [dict create RANGE_H [expr {$x_rows + 20.0}] RANGE_L [expr {$x_rows + 22.0}] \
+    AGND [expr {$x_rows + 24.0}] VDD [expr {$x_rows + 26.0}] VSS [expr {$x_rows + 28.0}]]
+set x_switch [expr {$x_rows + 32.0}]
+set x_column0 [expr {$x_rows + 58.0}]
+set field_rows [expr {4 * [llength $states] + 1}]
+set field_top [expr {($field_rows - 1) / 2.0 * $field_pitch}]
+
+# ----------------------------------------------------------------------------
+# Rows, their stubs and track points
+# ----------------------------------------------------------------------------
+set rows {}
+set wells {}
+for {set k 0} {$k < [llength $states]} {incr k} {
+    set state [lindex $states $k]
+    set above [expr {$k > 0 ? [lindex $states [expr {$k - 1}]] : ""}]
+    set below [expr {$k < [llength $states] - 1 ? [lindex $states [expr {$k + 1}]] : ""}]
+    lassign [dict get $row_plan $state] left right
+    set with_input [expr {"xin_a" in [concat $left $right]}]
+    set layout [channel_layout $with_input [expr {$k % 2}] [field_y [expr {4 * $k + 2}]]]
+    set heights [dict get $layout heights]
+    set y_top [dict get $layout top]
+    set y_bottom [dict get $layout bottom]
+
+    set tracks [dict create]
+    set quads {}
+    foreach key $left index [lsearch -all $left *] {
+        lappend quads $key [expr {-$corridor_half - ($index + 1) * $quad_width}]
+    }
+    foreach key $right index [lsearch -all $right *] {
+        lappend quads $key [expr {$corridor_half + $index * $quad_width}]
+    }
+    foreach {key x_q} $quads {
+        set pair [dict get $pairs $key]
+        lappend wells {*}[lrepeat 4 [dict get $pair composite ring]]
+        foreach end [draw_quad $pair $x_q $y_top $y_bottom] {
+            lassign $end net x corner metal4
+            set track [track_key $net $x $state $above $below]
+            set y [dict get $heights [lindex [split $track :] 0]]
+            set y_edge [expr {$corner eq "upper" ? $y_top : $y_bottom}]
+            if {$metal4} {
+                vwire metal4 $x $y_edge $y 0.4
+                stack $x $y 3 4
+            } else {
+                vwire metal2 $x $y_edge $y 0.4
+                stack $x $y 2 3
+            }
+            set tracks [track_point $tracks $track $y $x]
+        }
+    }
+    lappend rows [dict create state $state heights $heights tracks $tracks \
+        top [expr {$y_top + $composite_height}] bottom [expr {$y_bottom - $composite_height}]]
+}
+
+proc add_point {row_index track y x} {
+    global rows
+    set row [lindex $rows $row_index]
+    dict set row tracks [track_point [dict get $row tracks] $track $y $x]
+    lset rows $row_index $row
+}
+
+proc row_y {row_index key} {
+    global rows
+    dict get [lindex $rows $row_index] heights $key
+}
+
+# Links through the corridor: each state down on the left, up on the right
+for {set k 0} {$k < [llength $states] - 1} {incr k} {
+    lassign [link_slots [lindex $states $k]] a b
+    foreach suffix {p n} x [list [expr {-$a}] [expr {-$b}]] {
+        set y1 [row_y $k own_$suffix]
+        set y2 [row_y [expr {$k + 1}] nbr_$suffix]
+        vwire metal4 $x $y2 $y1 0.4
+        stack $x $y1 3 4
+        stack $x $y2 3 4
+        add_point $k own_$suffix $y1 $x
+        add_point [expr {$k + 1}] nbr_$suffix:left $y2 $x
+    }
+    lassign [link_slots [lindex $states [expr {$k + 1}]]] a b
+    foreach suffix {p n} x [list $a $b] {
+        set y1 [row_y [expr {$k + 1}] own_$suffix]
+        set y2 [row_y $k nbr_$suffix]
+        vwire metal4 $x $y2 $y1 0.4
+        stack $x $y1 3 4
+        stack $x $y2 3 4
+        add_point [expr {$k + 1}] own_$suffix $y1 $x
+        add_point $k nbr_$suffix:right $y2 $x
+    }
+}
+
+# Own tracks out to the arrays, globals out to the centre lines, every
+# P track as long as its N partner
+set labels [dict create]
+for {set k 0} {$k < [llength $rows]} {incr k} {
+    set row [lindex $rows $k]
+    set tracks [dict get $row tracks]
+    set heights [dict get $row heights]
+    set tracks [track_point $tracks own_p [dict get $heights own_p] [expr {-$x_stack}]]
+    set tracks [track_point $tracks own_n [dict get $heights own_n] $x_stack]
+    foreach net {VDD VGP VSS_t VSS_b VGN} {
+        set trunk [dict get $x_trunk_centre [expr {[string match VSS* $net] ? "VSS" : $net}]]
+        set tracks [track_point $tracks $net [dict get $heights $net] [expr {-$trunk}]]
+        set tracks [track_point $tracks $net [dict get $heights $net] $trunk]
+        stack [expr {-$trunk}] [dict get $heights $net] 3 4
+        stack $trunk [dict get $heights $net] 3 4
+    }
+    set tracks [balance_tracks $tracks own_p own_n max min]
+    set tracks [balance_tracks $tracks own_sp own_sn min max]
+    set tracks [balance_tracks $tracks in_p in_n min max]
+    set tracks [balance_tracks $tracks nbr_p:left nbr_n:left min min]
+    set tracks [balance_tracks $tracks nbr_p:right nbr_n:right max max]
+    dict for {key track} $tracks {
+        set points [dict get $track points]
+        hwire metal3 [dict get $track y] [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] 0.4
+    }
+    stack [expr {-$x_stack}] [dict get $heights own_p] 3 7
+    stack $x_stack [dict get $heights own_n] 3 7
+
+    # Port labels: state and sense nets at the outer ends of their tracks
+    set nets [state_nets [dict get $row state]]
+    foreach suffix {p sp} {
+        set points [dict get $tracks own_$suffix points]
+        dict set labels [dict get $nets $suffix] [list metal3 \
+            [expr {[tcl::mathfunc::min {*}$points] + 0.2}] [dict get $heights own_$suffix]]
+    }
+    foreach suffix {n sn} {
+        set points [dict get $tracks own_$suffix points]
+        dict set labels [dict get $nets $suffix] [list metal3 \
+            [expr {[tcl::mathfunc::max {*}$points] - 0.2}] [dict get $heights own_$suffix]]
+    }
+    if {[dict exists $tracks in_p]} {
+        foreach suffix {p n} net {INP INN} {
+            set points [dict get $tracks in_$suffix points]
+            dict set labels $net [list metal3 [expr {[tcl::mathfunc::min {*}$points] + 0.2}] \
+                [dict get $heights in_$suffix]]
+        }
+    }
+    lset rows $k $row
+}
+
+# ----------------------------------------------------------------------------
+# Substrate ties between the rows and their VSS
+# ----------------------------------------------------------------------------
+set taps [list [expr {[dict get [lindex $rows 0] top] + 3.0}]]
+for {set k 0} {$k < [llength $rows] - 1} {incr k} {
+    lappend taps [expr {([dict get [lindex $rows $k] bottom] + [dict get [lindex $rows [expr {$k + 1}]] top]) / 2.0}]
+}
+lappend taps [expr {[dict get [lindex $rows end] bottom] - 3.0}]
+set x_tie [dict get $x_trunk_centre VSS]
+foreach y $taps {
+    box values [grid [expr {-$x_rows + 1.0}]] [grid [expr {$y - 0.15}]] \
+               [grid [expr {$x_rows - 1.0}]] [grid [expr {$y + 0.15}]]
+    sg13g2::hvsubconn_draw
+    hwire metal1 $y [expr {-$x_tie}] $x_tie 0.3
+    stack [expr {-$x_tie}] $y 1 4
+    stack $x_tie $y 1 4
+}
+
+# ----------------------------------------------------------------------------
+# Global bus above the core, its centre lines and the two array halves
+# ----------------------------------------------------------------------------
+set bus_nets {VSS VDD VGP VGN AGND RANGE_H RANGE_L}
+set y_bus [dict create]
+set y_bus0 [expr {max([field_y 0] + 0.5 * $field_pitch, [dict get [lindex $rows 0] top]) + 6.0}]
+foreach net $bus_nets index [lsearch -all $bus_nets *] {
+    dict set y_bus $net [expr {$y_bus0 + 2.0 * $index}]
+}
+set x_bus [expr {[dict get $x_trunk_switch VSS] + 2.0}]
+foreach net $bus_nets {
+    set y [dict get $y_bus $net]
+    hwire metal2 $y [expr {-$x_bus}] $x_bus 0.6
+    dict set labels $net [list metal2 [expr {-$x_bus + 0.2}] $y]
+}
+dict for {net x} $x_trunk_centre {
+    foreach side {-1 1} {
+        vwire metal4 [expr {$side * $x}] [expr {[lindex $taps end] - 1.0}] [dict get $y_bus $net] 0.8
+        stack [expr {$side * $x}] [dict get $y_bus $net] 2 4
+    }
+}
+dict for {net x} $x_trunk_switch {
+    foreach side {-1 1} {
+        stack [expr {$side * $x}] [dict get $y_bus $net] 2 3
+    }
+}
+
+set blocks_by_name [dict create]
+foreach block $blocks {
+    dict set blocks_by_name [dict get $block name] $block
+}
+foreach base {xc1 xcl2 xc3 xcl4 xc5 xc2 xc4} {
+    foreach key {kind fixed_count switched_count fixed_side switched_side} {
+        if {[dict get $blocks_by_name ${base}_p $key] ne [dict get $blocks_by_name ${base}_n $key]} {
+            error "volgmlp_core.tcl: the P and N blocks of $base differ in $key"
+        }
+    }
+}
+set own_half [lmap k [lsearch -all $states *] {expr {([row_y $k own_p] - [row_y $k own_n]) / 2.0}}]
+load array_half -silent
+draw_half
+load volgmlp_core
+foreach key {plates dummy} {
+    dict set mim_area $key [expr {2 * [dict get $mim_area $key]}]
+}
+place_origin array_half 0 0 0
+place_origin array_half 0 0 h
+
+# ----------------------------------------------------------------------------
+# Port labels, in the order of the .subckt line
+# ----------------------------------------------------------------------------
 set index 1
 foreach port $ports {
-    set ty [dict get $bus_y $port]
-    hwire metal2 $ty 0.5 $x_bus_end 0.5
-    pin metal2 0.5 $ty $port
+    if {![dict exists $labels $port]} {
+        error "volgmlp_core.tcl: the port $port has no label"
+    }
+    lassign [dict get $labels $port] layer x y
+    pin $layer $x $y $port
     port make $index
     incr index
 }
-
 # ============================================================================
 # Output
 # ============================================================================

@@ -30,5 +30,9 @@ shown.each do |(layer, datatype), colour|
   props.transparent = true
   view.insert_layer(view.end_layers, props)
 end
+# Width fixed, height from the core's outline
+box = view.cellview(0).layout.top_cell.dbbox
+width = 1200
+height = (width * box.height / box.width).round + 40
 view.zoom_fit
-view.save_image($png, 900, 1080)
+view.save_image($png, width, height)
