@@ -16,7 +16,7 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs core-wells clean
+.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs core-wells core-wiring clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -83,6 +83,12 @@ build/wells/volgmlp_core.spice: build/gds/volgmlp_core.gds build/lvs/volgmlp_cor
 
 core-wells: build/wells/volgmlp_core.spice
 	tclsh benches/core_wells.tcl build/wells/volgmlp_core.spice build/wells
+
+# Wiring capacitance of the extracted core by state: ground per node,
+# couplings between states, P against N
+core-wiring: layout
+	signoff extract signoff/volgmlp_core.toml volgmlp_core
+	tclsh scripts/wiring.tcl build/extracted/volgmlp_core.spice | tee build/wiring.txt
 
 ladder: design/ladder.dat scripts/ladder.tcl
 	tclsh scripts/ladder.tcl design/ladder.dat netlist/ladder.param
