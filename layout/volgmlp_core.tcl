@@ -919,9 +919,14 @@ proc draw_half {} {
         foreach name $names {
             set block [dict get $blocks_by_name ${name}_n]
             set shape [read_pattern $block [dict get $patterns $name]]
-            if {[dict get $block kind] eq "cap_bridge"} {
-                if {$bank_end eq ""} {
-                    error "volgmlp_core.tcl: the bridge $name stands in a band without a bank"
+            if {[dict get $block kind] eq "cap_bank"} {
+                if {[dict get $block fixed_top] ne "${state}N"} {
+                    error "volgmlp_core.tcl: the bank $name stands in the band of $state but holds [dict get $block fixed_top]"
+                }
+            } else {
+                set joined [list [lindex $band_plan [expr {2 * $band - 2}]]N [lindex $band_plan [expr {2 * $band + 2}]]N]
+                if {$bank_end eq "" || [list [dict get $block fixed_top] [dict get $block fixed_bottom]] ne $joined} {
+                    error "volgmlp_core.tcl: the bridge $name does not join the bands on either side of its own"
                 }
                 foreach slot_column [list $column [expr {$column + 1}]] {
                     for {set r $row0} {$r < $row0 + 3} {incr r} {
@@ -1021,6 +1026,7 @@ proc draw_block {item} {
             plate_bridge $x $y [dict get $halves $cell] \
                 [cell_x $item $ni] [cell_y $item $nj] [dict get $halves $next]
         }
+        # Shorting tab of a full-size dummy, toward a neighbour on its net
         if {$class in {X Y}} {
             set tab ""
             foreach {di dj} {1 0 -1 0 0 1 0 -1} {
@@ -1297,6 +1303,9 @@ foreach key [dict keys $pairs] {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
+# From the axis outward: the rows, the centre lines of VSS, VGN, VGP and
+# VDD, the stacks where each state's track rises to TopMetal2, the global
+# lines of the switch column, the bank switches and ring column 0.
 set per_side 0
 dict for {state sides} $row_plan {
     foreach side $sides { set per_side [expr {max($per_side, [llength $side])}] }
@@ -1489,6 +1498,9 @@ dict for {net x} $x_trunk_switch {
     }
 }
 
+if {[lmap {state names} $band_plan {set state}] ne $states} {
+    error "volgmlp_core.tcl: the bands of the arrays and the rows differ in order"
+}
 set blocks_by_name [dict create]
 foreach block $blocks {
     dict set blocks_by_name [dict get $block name] $block
