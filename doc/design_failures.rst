@@ -68,9 +68,79 @@ their current at 3.0 V. The trim then finds code 29 at tt, 45 at tt and
 6 Attenuation at ss, 3.6 V, 125 C
 =================================
 
-At ss, 3.6 V, 125 C the trimmed cutoff is right (+0.4%) but the attenuation
-from 1.55 fc is 19.4 dB (make crossings). The elements' output conductance
-and the two CMFB outputs on every node add up to a loss that pulls the last
-passband peak below -1 dB, so the measured fc is the earlier crossing and
-the trim sets the real edge too high. The fix, a gm ro of 450 or more at
-every corner, is not made yet and stands in signoff/pending.
+At ss, 3.6 V, 125 C the trimmed cutoff was right (+0.4%) but the
+attenuation from 1.55 fc was 19.4 dB (make crossings on the first
+circuit). The elements' output conductance and the CMFB outputs on every
+node added up to a loss that pulled the last passband peak below -1 dB, so
+the measured fc was the earlier crossing and the trim set the real edge
+too high. A gm ro of 450 at every corner would not have been enough, for
+the reason given in section 7. The loss is now cancelled at each node by
+the CMFB itself (section 7), and the rows of signoff/volgmlp_hot.toml read
+-0.39% and +0.09% cutoff error, 1.10 dB ripple in both ranges and 56.3 and
+55.4 dB attenuation at ss, 3.6 V, 125 C (signoff sim of that configuration,
+schematic core).
+
+7 Output conductance that rises with frequency
+==============================================
+
+The loss budget was first set from the gm_cell bench's DC output
+conductance. An AC probe of one element at the operating point of the
+whole circuit (tt, code 29) read gm ro 425 at 1 kHz but 331 at 1 MHz, and
+the differential conductance of the CMFB rose in the same way, through the
+drain-gate and drain-well capacitances of the long devices. The node loss
+near fc was therefore about a third larger than the DC figures said, and
+no DC target for gm ro could hold it at the hot corners. The CMFB now has
+eight elements per node pair. Four straight elements feed each node back
+to its own side and four crossed elements to the other side, and the
+crossed ones are 1.2% wider (cmfb_cross in design/ladder.dat). For a
+differential signal the crossed pair gives a negative conductance that
+cancels the node loss near fc, while the common-mode gain stays at 4 g0.
+
+8 Sweep too coarse for the attenuation
+======================================
+
+The trim bench judged the response from one sweep of 60 points a decade.
+Between points the notches and the passband edge were cut, so the
+attenuation at ff_hot in range 1 read 48.96 dB where a sweep of 2000
+points a decade gives 50.75 dB. The bench now searches at 250 points a
+decade and makes its final sweep at 1000 points a decade over 0.3 to 3 fc,
+then repeats it at 2000 points a decade. The rows sweep_density_db and
+sweep_density_pct hold the change below 0.1 dB and 0.1%.
+
+9 Transmission zeros 3% high
+============================
+
+After trim the zeros of the first circuit sat at 1.637 and 2.461 fc
+against the prototype's 1.589 and 2.387 fc, which cost 4 dB of
+attenuation from 1.55 fc. scripts/ladder.tcl took one parasitic estimate
+for every node, while the CMFB's input capacitance and the wiring differ
+from node to node. The CMFB input is now taken per node from its drawn
+elements, and the wiring per node from the extraction of the drawn core
+(make core-wiring), each with twice its coupling to the other side of the
+same state. The trim bench prints both notch positions relative to fc, and
+the rows zero_low and zero_high hold them within 1% of the prototype.
+
+10 CMFB input capacitance on the L2 node
+========================================
+
+The CMFB of eight elements at the ladder's length put 0.43 pF on every
+node, and the I2 node then left less than the 2.0 pF that the placed L2
+capacitor must keep at g0 = 22 uS. The CMFB elements are now drawn at
+two thirds of the ladder's length with the same gain factor
+(cmfb_length), which lowers their load to 0.16 pF per node and leaves
+2.20 pF to place. The shorter elements match less well, and the
+cmfb_match bench reads an error current sigma of 91 nA against the 60 nA
+budget (doc/blocks.rst section 7). The offset row still holds.
+
+11 Bus coupling in the first core layout
+========================================
+
+The first drawn core ran every state net along shared Metal3 buses beside
+the whole row of transconductors. The coupling between the buses put
+capacitance in parallel with the bridges and between states that the
+ladder does not have, and the second zero of the extracted core moved out
+of its band. The core is now drawn by state. The pairs that drive one
+state form one row with a middle channel, and each bank and bridge stands
+beside the row of its state, so that only neighbouring states run side by
+side. make core-wiring prints each state's wiring and coupling, and the
+per-node figures go back into design/ladder.dat.
