@@ -164,7 +164,7 @@ crossings: all
 # ----------------------------------------------------------------------------
 # Input common mode 0.3 V off AGND, outside sign-off
 # ----------------------------------------------------------------------------
-overload: all
+overload: all layout
 	signoff sim benches/overload.toml overload --corner tt -j 2 \
 	  --out build/overload > build/overload.txt 2>&1; \
 	  status=$$?; cat build/overload.txt; exit $$status
@@ -172,7 +172,7 @@ overload: all
 # ----------------------------------------------------------------------------
 # Range, trim and input steps at tt, outside sign-off
 # ----------------------------------------------------------------------------
-steps: all
+steps: all layout
 	signoff sim benches/steps.toml range_flip trim_one trim_large input_step \
 	  --corner tt --at range=0,1 -j 2 \
 	  --out build/steps > build/steps.txt 2>&1; \
@@ -181,9 +181,11 @@ steps: all
 # ----------------------------------------------------------------------------
 # Lowest supply per process and temperature, outside sign-off
 # ----------------------------------------------------------------------------
-# One case alone: make supply_sweep SWEEP_CASES=tt:-40
-supply_sweep: all
-	tclsh scripts/supply_sweep.tcl build/supply_sweep $(SWEEP_CASES)
+# One case alone: make supply_sweep SWEEP_CASES=tt:-40 SWEEP_DIR=build/sweep_tt
+SWEEP_DIR ?= build/supply_sweep
+
+supply_sweep: all layout
+	tclsh scripts/supply_sweep.tcl $(SWEEP_DIR) $(SWEEP_CASES)
 
 clean:
 	rm -rf build

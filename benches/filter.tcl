@@ -44,10 +44,10 @@ set macro {netlist/ladder.param netlist/volgmlp_core.spice
            netlist/volgmlp.spice benches/fixture.spice}
 
 # One AC sweep at a code, returned as {freqs gains_db}; each sweep runs
-# once. The whole span is swept at 60 points a decade and the band from
-# 0.3 to 3 times the nominal cutoff at the given density, where the -1 dB
-# crossing and both notches lie. A supply other than the corner's own is
-# given as the third argument.
+# once. Sweep the whole span from fc/100 to 60 fc in one analysis at the
+# given density, because each analysis recomputes the operating point and
+# that takes most of the deck's time. A supply other than the corner's own
+# is given as the third argument.
 proc sweep {code {density 1000} {supply ""}} {
     global range fnominal workdir macro stimulus
     set name ac_code${code}_d$density
@@ -56,37 +56,22 @@ proc sweep {code {density 1000} {supply ""}} {
         append name _vdd$supply
         dict set params vdd $supply
     }
-    set coarse [file join $workdir $name.coarse.txt]
-    set dense  [file join $workdir $name.dense.txt]
-    if {![file exists $dense]} {
+    set path [file join $workdir $name.txt]
+    if {![file exists $path]} {
         set text [deck_head "volgmlp AC sweep, $name" $macro $params]
         append text ".control\n"
         append text "set num_threads=1\n"
         append text "set wr_singlescale\n"
-        append text "ac dec 60 [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
-        append text "wrdata $coarse vdb(outp,outn)\n"
-        append text "ac dec $density [expr {$fnominal * 0.3}] [expr {$fnominal * 3.0}]\n"
-        append text "wrdata $dense vdb(outp,outn)\n"
+        append text "ac dec $density [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
+        append text "wrdata $path vdb(outp,outn)\n"
         append text ".endc\n.end\n"
         run_deck $name $text
     }
-    lassign [trim::read_sweep $coarse] coarse_freqs coarse_gains
-    lassign [trim::read_sweep $dense]  dense_freqs  dense_gains
-    set low  [lindex $dense_freqs 0]
-    set high [lindex $dense_freqs end]
-    set points {}
-    foreach f $coarse_freqs g $coarse_gains {
-        if {$f < $low || $f > $high} { lappend points [list $f $g] }
-    }
-    foreach f $dense_freqs g $dense_gains {
-        lappend points [list $f $g]
-    }
-    set points [lsort -real -index 0 $points]
-    return [list [lmap point $points {lindex $point 0}] [lmap point $points {lindex $point 1}]]
+    return [trim::read_sweep $path]
 }
 
 # The search reads the cutoff at a quarter of the final density, which
-# places it within 0.05% and takes about half the time of a final sweep.
+# places it within 0.05%.
 proc cutoff {code} {
     global fnominal
     lassign [sweep $code 250] freqs gains

@@ -198,6 +198,7 @@ proc input_step {} {
     report release $wave $rest $release 0
 }
 
+report_core
 switch -- $mode {
     range { range_flip }
     trim  { trim_step [lindex $argv 1] }

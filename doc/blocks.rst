@@ -7,7 +7,8 @@ volgmlp block bench results
 
 The figures in sections 2 to 6 were printed by ``make blocks``
 (benches/blocks.toml, one ``signoff sim`` per bench and corner) on the
-leaf schematics, with the CMFB of eight elements and g0 = 22 uS. Section 7
+leaf schematics of the present circuit (g0 = 22 uS, a CMFB of eight
+elements at two thirds of the ladder's length), in 7 minutes. Section 7
 gives the same benches where process, supply and passives cross
 (``make crossings``, benches/crossings.toml). Each table gives the bench's
 own figure names. Budgets are the plan's block budgets. A figure that
@@ -57,7 +58,7 @@ The output conductance rises with frequency. An AC probe of one element at
 the operating point of the whole circuit (tt, code 29) read gm ro 425 at
 1 kHz and 331 at 1 MHz, and the CMFB's differential conductance rose in
 the same way. The ladder's loss budget is therefore taken at fc, and the
-crossed CMFB elements are sized for it (design failure 7).
+crossed CMFB elements are sized for it (volgmlp design failures, section 7).
 
 3 Banks and bridges
 ===================
@@ -85,10 +86,11 @@ The banks bench reads the switch pole of the largest bank (C3) and bridge
 ===============
 
 The cmfb_match bench with 30 fixed-seed samples at tt reads an error
-current (I+ minus I-) of 91 nA sigma against the 60 nA budget (missed).
-Eight elements carry twice the mismatch current of four. The whole
-circuit's offset row still holds, at 4.71 mV sigma against 8 mV (offset
-bench, 30 samples at tt, extracted core of the first layout).
+current (I+ minus I-) of 137 nA sigma against the 60 nA budget (missed),
+with the CMFB elements at two thirds of the ladder's length. Eight
+elements carry twice the mismatch current of four, and the shorter
+elements match less well. The whole circuit's offset row is given in the
+README, section 2.
 
 5 DAC and VG lines
 ==================
@@ -192,8 +194,11 @@ the output buffer lie near the numerical floor of ngspice's fourier.
 ===========
 
 ``make crossings`` runs every block bench once at six corners outside the
-locked ones, and the trim bench (range 0, core from its schematic) to show
-whether the DAC's span still covers the corner. The corners are ss_cold
+locked ones, and the trim bench (range 0, core from its schematic with
+estimated wire loads) to show whether the DAC's span still covers the
+corner. Every figure of this section comes from one run of ``make
+crossings`` on the present circuit, which took 21 minutes with two
+simulations at a time. The corners are ss_cold
 (ss, 3.0 V, -40 C, wcs), ff_hot_low (ff, 3.0 V, 125 C, bcs), ss_bcs (ss,
 3.3 V, 27 C, bcs passives), ff_wcs (ff, 3.3 V, 27 C, wcs passives),
 dac_top (ss, 3.6 V, 125 C, bcs resistors with wcs capacitors) and
@@ -268,12 +273,12 @@ where each end code is nearest.
      - 3.35 (missed)
      - 2.03
    * - trim code, fc_err_pct (range 0)
-     - 63, -62.2 (missed)
-     - 46, +0.53
-     - 32, +0.01
-     - 26, +0.16
-     - 53, -0.22
-     - 3, +0.45
+     - 63, -62.8 (missed)
+     - 46, +0.27
+     - 32, -0.60
+     - 26, -0.41
+     - 53, -0.95
+     - 3, +0.07
 
 Every block works at every crossing but the composites at ss_cold, whose
 headroom is negative as the slow-corner attempts record. The DAC's span
@@ -328,8 +333,9 @@ common-mode error is the mean of its pair's common mode less AGND over the
 last signal period. The largest excursion is the peak of that difference
 over the same period and all five states. The figures were printed by
 ``make overload`` (``signoff sim benches/overload.toml overload --corner
-tt -j 2``), which took 10 minutes. Both rows of benches/overload.toml, the
-cutoff within 4% and the rejection of 40 dB or more, are met.
+tt -j 2``) on the extracted core, which took 10 minutes. Both rows of
+benches/overload.toml, the cutoff within 4% and the rejection of 40 dB or
+more, are met.
 
 .. list-table::
    :header-rows: 1
@@ -345,30 +351,30 @@ cutoff within 4% and the rejection of 40 dB or more, are met.
      - 29
      - 28
    * - Cutoff error (%)
-     - 0.05
-     - -0.92
-     - 0.28
-     - -0.84
+     - 1.18
+     - -0.40
+     - 1.27
+     - -0.37
    * - Passband ripple (dB)
+     - 1.08
+     - 1.08
+     - 1.08
      - 1.07
-     - 1.13
-     - 1.07
-     - 1.12
    * - Attenuation (dB)
      - 56.9
-     - 55.6
-     - 56.9
-     - 55.6
+     - 55.4
+     - 57.2
+     - 55.4
    * - DC gain (dB)
-     - 1.70
-     - 1.77
-     - 1.61
-     - 1.68
+     - 1.59
+     - 1.66
+     - 1.51
+     - 1.58
    * - Rejection (dB)
      - 58.2
-     - 58.2
-     - 58.5
-     - 58.2
+     - 58.0
+     - 58.4
+     - 58.1
    * - Input common mode less AGND (mV)
      - -299.4
      - -299.4
@@ -380,23 +386,25 @@ cutoff within 4% and the rejection of 40 dB or more, are met.
      - -0.59
      - -0.59
    * - Common-mode error of V1, I2, V3 (mV)
-     - 131.8, -36.3, 8.5
-     - 132.3, -36.5, 8.6
-     - -133.9, 34.7, -10.4
-     - -134.3, 34.9, -10.4
+     - 131.4, -35.9, 8.5
+     - 131.9, -36.1, 8.5
+     - -133.2, 34.5, -10.1
+     - -133.7, 34.7, -10.2
    * - Common-mode error of I4, V5 (mV)
-     - -3.3, -0.4
-     - -3.3, -0.4
-     - 1.6, -1.4
-     - 1.6, -1.4
+     - -3.2, -0.3
+     - -3.2, -0.3
+     - 1.6, -1.3
+     - 1.6, -1.3
    * - Largest state excursion (mV)
-     - 171.6
-     - 170.3
-     - 171.4
-     - 171.1
+     - 170.0
+     - 169.8
+     - 170.1
+     - 170.5
 
-The DC gain rises from +0.2 dB with the common mode at AGND (trim bench
-at tt) to between +1.6 and +1.8 dB. No row holds the DC gain.
+The DC gain rises from +0.10 dB with the common mode at AGND (the final
+sweep of ``signoff sim signoff/volgmlp.toml trim --corner tt --at
+range=0``, read at fc/100) to between +1.5 and +1.7 dB. No row holds the
+DC gain.
 
 9 Range, trim and input steps
 =============================

@@ -102,9 +102,9 @@ cancels the node loss near fc, while the common-mode gain stays at 4 g0.
 The trim bench judged the response from one sweep of 60 points a decade.
 Between points the notches and the passband edge were cut, so the
 attenuation at ff_hot in range 1 read 48.96 dB where a sweep of 2000
-points a decade gives 50.75 dB. The bench now searches at 250 points a
-decade and makes its final sweep at 1000 points a decade over 0.3 to 3 fc,
-then repeats it at 2000 points a decade. The rows sweep_density_db and
+points a decade gives 50.75 dB. The bench now sweeps from fc/100 to 60 fc
+in one analysis, at 250 points a decade in the search and 1000 points a
+decade in the final sweep, which it repeats at 2000 points a decade. The rows sweep_density_db and
 sweep_density_pct hold the change below 0.1 dB and 0.1%.
 
 9 Transmission zeros 3% high
@@ -129,8 +129,8 @@ capacitor must keep at g0 = 22 uS. The CMFB elements are now drawn at
 two thirds of the ladder's length with the same gain factor
 (cmfb_length), which lowers their load to 0.16 pF per node and leaves
 2.20 pF to place. The shorter elements match less well, and the
-cmfb_match bench reads an error current sigma of 91 nA against the 60 nA
-budget (doc/blocks.rst section 7). The offset row still holds.
+cmfb_match bench reads an error current sigma of 137 nA against the 60 nA
+budget (volgmlp block bench results, section 4).
 
 11 Bus coupling in the first core layout
 ========================================
@@ -144,3 +144,16 @@ state form one row with a middle channel, and each bank and bridge stands
 beside the row of its state, so that only neighbouring states run side by
 side. make core-wiring prints each state's wiring and coupling, and the
 per-node figures go back into design/ladder.dat.
+
+12 Shallow first notch at the slow corner
+=========================================
+
+A trim run at ss_cold with ten mismatch samples (``signoff sim
+signoff/volgmlp.toml trim --corner ss_cold``) stopped in sample 2 of
+both ranges, because the bench found one notch where it expects two. The
+element loss at that corner leaves the first zero of that sample only
+5.2 dB below the gain 5% to its right, and the notch finder asked for
+6 dB. A notch now needs 3 dB. Passband ripple cannot pass for a notch,
+since only minima above fc count. The failing sweep of sample 2, read
+again with the new bound, gives notches at 1.553 and 2.318 fc.
+tests/notch.test holds a zero 5.7 dB deep.

@@ -5,14 +5,17 @@ volgmlp design review
 1 Result
 ========
 
-The plan was reviewed before any circuit was designed (DR0 to DR8), read
-again for three cases (R1 to R3), and the changes made while the first
-circuits were designed were reviewed once more by hand calculation (C1 to
-C9). The first complete circuit was then reviewed by reading and by short
-runs of single benches (entries L). Each finding below changed the plan or the first circuits, or stands
-open with its reason. The table gives the failing case,
-its severity, the fix, and the test or run that covers it. A run named
-here is listed in section 2 with its status.
+The plan was reviewed before any circuit was designed (DR0 to DR8) and
+read again for three cases (R1 to R3). The changes made while the first
+circuits were designed were reviewed by hand calculation (C1 to C9), and
+those of the drawn core by its extraction (C10 and C11). The first
+complete circuit was then reviewed by reading and by short runs of single
+benches (L1 to L11). Each finding below changed the plan or the circuits,
+or stands open in signoff/pending with its reason.
+
+The table gives each failing case, its severity, the fix, and the row or
+run that covers it. A row is one of signoff/volgmlp.toml unless another
+configuration is named. Section 2 lists the runs.
 
 .. list-table::
    :header-rows: 1
@@ -88,73 +91,77 @@ here is listed in section 2 with its status.
      - low
      - Unit capacitance 2.9 pF, one shared dummy ring per array, MIM area
        stated in the datasheet.
-     - MIM area of the drawn core (not drawn yet, listed as pending).
+     - make layout prints the drawn core's MIM area (C7).
    * - R1
      - ff, 3.6 V, -40 C: about 0.14 V of composite overdrive puts the
        elements in moderate inversion, and no locked corner at -40 C works.
      - high
      - THD is judged at ff, 3.6 V, -40 C and at tt, 3.3 V, -40 C as a row of
-       the project's own. The case holds in part: THD worsens by 7 dB from
-       tt to ff at -40 C, but stays within the limit.
-     - row thd_cold of signoff/volgmlp_cold.toml (-42.4 dBc worst, ff at
-       -40 C, range 0).
+       the project's own. The case holds in part: THD is worse at ff than
+       at tt at -40 C, but stays within the limit.
+     - row thd_cold of signoff/volgmlp_cold.toml (README, section 2).
    * - R2
      - The DAC span leaves no room for the spread of its own resistors.
      - medium
-     - Span widened to 0.11 to 0.56 V (2.6% per code). Both end codes are
-       still to be checked against opposite resistor corners.
-     - dac_step bench; open in signoff/pending (dac_span_resistors).
+     - Span widened, then moved to 0.21 to 0.80 V (C5). Both end codes
+       were run against opposite resistor corners. The trim lands on code
+       53 at dac_top and code 3 at dac_bottom, so the span covers both.
+     - make crossings (volgmlp block bench results, section 7).
    * - R3
      - Firmware holds one code over the supply range, while the trim bench
        re-trims at each corner's own supply.
      - medium
      - A row of the project's own keeps the code found at the corner's own
-       supply and sweeps VDD from 3.0 to 3.6 V. The cutoff moves by 1.6 to
-       2.6% over that span.
-     - row cutoff_supply_held at ff_hot (-3.29% worst, range 1).
+       supply and sweeps VDD from 3.0 to 3.6 V.
+     - row cutoff_supply_held at ff_hot (README, section 2).
    * - C1
      - Two CMFB outputs per node double the CMFB output conductance to
        g0/150 at a gm ro of 300; with switch poles at 300 fc the ladder
        model drops the last peak below -1 dB and the trimmed attenuation
        falls to about 22 dB. gm ro also falls as the overdrive rises.
      - high
-     - Not fixed yet. The gm_cell bench reads gm ro 430 at tt and 358 at
-       ff_hot, and the trim rows hold at every locked corner. The case does
-       occur at ss, 3.6 V, 125 C (19.4 dB after trim, a crossing outside
-       the locked corners); the target is now gm ro of 450 or more.
-     - gm_cell bench (gm_ro); row attenuation; listed in signoff/pending
-       (gm_ro_hot).
+     - The case occurred at ss, 3.6 V, 125 C (19.4 dB after trim). No DC
+       target for gm ro could hold it, because the output conductance
+       rises with frequency (volgmlp design failures, sections 6 and 7). The CMFB
+       now has four crossed elements per node pair, 1.2% wider than the
+       straight ones, whose negative differential conductance cancels the
+       node loss near fc.
+     - rows cutoff_hot, ripple_hot and attenuation_hot
+       (signoff/volgmlp_hot.toml).
    * - C2
      - The isolated wells tied to each source node were missing from the
        gm_cell schematic. Their junctions act like the balancing MIM, so
        the element would lead by about 8 mrad in silicon.
      - high
      - An isolbox well estimate on each source node, CBAL reduced to a
-       4.3 um square (design failure 4).
-     - gm_cell bench (phase_mrad -0.6 at tt, -2.0 at ff_hot).
+       4.3 um square (volgmlp design failures, section 4).
+     - gm_cell bench (phase_mrad) at every corner (volgmlp block bench
+       results, section 2).
    * - C3
      - Mismatch of the four CMFB elements leaves a differential conductance
        of about 0.8% of g0 per node, which in the ladder model drops the
        last peak in 5 to 26% of parts. No row runs the response with
        mismatch.
      - medium
-     - Not fixed yet: larger, common-centroid CMFB elements and a mismatch
-       run of the response.
-     - listed in signoff/pending (cmfb_conductance_mismatch).
+     - The CMFB elements are common-centroid in the drawn core, and the
+       trimmed response is run with ten fixed-seed mismatch samples (L4).
+     - rows cutoff_mismatch, ripple_mismatch and attenuation_mismatch.
    * - C4
      - The CMFB error current has a sigma of about 80 nA, against the 60 nA
        budget; the offset total rises to about 7.2 mV against 8 mV.
      - medium
-     - None needed at present: the cmfb_match bench reads 47.9 nA sigma
-       and the offset row 4.36 mV sigma (30 samples).
-     - cmfb_match bench (30 samples); row offset.
+     - The case occurred once the CMFB elements were shortened (C10). The
+       cmfb_match bench reads 137 nA sigma against the 60 nA budget, and
+       the offset row still holds.
+     - cmfb_match bench (30 samples); row offset (30 samples); listed in
+       signoff/pending (cmfb_match).
    * - C5
      - With taps from 0.11 to 0.56 V, tt at 125 C needs code 60 and ss,
        3.6 V, 125 C runs out of codes (-12.2% after trim).
      - high
      - Span moved to 0.21 to 0.80 V, geometric in Vs - 0.1 V, with string
-       mirrors of 0.25 V overdrive. The trim then finds code 29 at tt,
-       45 at tt and 125 C and 53 at ss, 3.6 V, 125 C.
+       mirrors of 0.25 V overdrive. The trim then lands inside the code
+       range at every corner but the slow one (README, section 2).
      - dac_step bench; row cutoff; make crossings.
    * - C6
      - A 2.6% step in Vs is a step of about 3.8% in gm, since gm follows
@@ -166,22 +173,102 @@ here is listed in section 2 with its status.
      - The banks and balancing capacitors take about 86% of the kit's
        recommended MIM total.
      - low
-     - CBAL reduced (C2). The area of the drawn core, dummy rings
-       included, is to be printed by the layout script.
-     - listed in signoff/pending (drawn_core).
+     - CBAL reduced (C2). The drawn core holds 170,910 um2 of MIM with
+       6 um dummy plates, within the kit's recommended 174,800 um2.
+       Full-size dummies would not fit, so the edge plates of each array
+       lack a full-size neighbour.
+     - make layout; listed in signoff/pending (mim_dummies).
    * - C8
      - The CMFB elements add differential noise; the estimate rises to
        245 uVrms against 300 uVrms.
      - low
-     - None needed: the noise row reads 130 uVrms at 1 MHz.
+     - None needed: the noise row holds in both ranges (README,
+       section 2).
      - row noise.
    * - C9
      - With the input common mode 0.3 V off AGND, a CM gm of 2 g0 leaves
        the states up to 0.27 V off in common mode.
      - low
-     - None needed at tt. With 0.3 V of input common-mode error, V1 sits
-       134 mV off AGND and the cutoff and rejection rows hold.
-     - make overload (doc/blocks.rst section 7).
+     - None needed at tt. With 0.3 V of input common-mode error the
+       cutoff and rejection rows hold.
+     - make overload (volgmlp block bench results, section 8).
+   * - C10
+     - The CMFB of eight elements at the ladder's length loads every node
+       with 0.43 pF, and the I2 node leaves less than the 2.0 pF that the
+       placed L2 capacitor must keep.
+     - high
+     - g0 raised to 22 uS, and the CMFB elements drawn at two thirds of
+       the ladder's length with the same gain factor (0.16 pF per node,
+       2.20 pF placed on L2). Their matching is then worse (C4).
+     - scripts/ladder.tcl refuses a placed L2 capacitor below 2.0 pF
+       (volgmlp design failures, sections 2 and 10).
+   * - C11
+     - The first drawn core runs every state along shared Metal3 buses,
+       and their coupling moves the second zero of the extraction out of
+       its band.
+     - medium
+     - Core drawn by state, each bank and bridge beside the row of the
+       pairs that drive its state. The wiring and coupling of each state
+       go back into design/ladder.dat from the extraction.
+     - make core-wiring; rows zero_low and zero_high on the extracted
+       core.
+   * - L1
+     - tt, 3.0 V, -40 C: the trim reaches code 63 and the cutoff stays
+       22 to 24% low in both ranges.
+     - high
+     - The VG line swing and the composite's overdrive at the top codes
+       were tried at the slow corner (three attempt records). Neither moves
+       the supply that the four thresholds need, so the case is kept as
+       rows of the project's own and the lowest supply is published for
+       each process and temperature.
+     - rows cutoff_low and thd_low (signoff/volgmlp_low.toml, listed in
+       signoff/pending); make supply_sweep (volgmlp operating region,
+       section 1).
+   * - L2
+     - Every corner: the I2, V3 and I4 common-mode loops are positive
+       feedback through the gyrators, the V3 loop had 4.6 dB of gain
+       margin at a CM gm of 2 g0, and the stab bench took a margin that
+       does not hold for a loop with a right-half-plane open-loop pole.
+     - high
+     - CMFB of eight elements, 4 g0 of CM gm per node pair (C10). The stab
+       bench opens each CM loop at its sense inputs, resets every measure
+       per loop, and prints the DC return ratio, the gain margin and the
+       phase margin of each loop judged by the Nyquist criterion.
+     - rows pm_cmfb and cm_gain_margin (6 dB or more at every corner).
+   * - L3
+     - ss, 3.6 V, 125 C: element and CMFB output conductance pull the last
+       passband peak below -1 dB, and the trimmed attenuation in range 0
+       is 19.4 dB.
+     - high
+     - Crossed CMFB elements cancel the node loss near fc (C1).
+     - rows cutoff_hot, ripple_hot and attenuation_hot at ss, 3.6 V,
+       125 C, wcs passives, both ranges (signoff/volgmlp_hot.toml).
+   * - L4
+     - tt, mismatch: the CMFB elements' mismatch leaves a differential
+       conductance of about 0.8% of g0 per node, and no run trims the
+       response with mismatch.
+     - high
+     - Common-centroid CMFB elements in the drawn core, and a mismatch run
+       of the trimmed response (C3).
+     - rows cutoff_mismatch, ripple_mismatch and attenuation_mismatch
+       (ten fixed-seed samples at tt, both ranges).
+   * - L5
+     - Start-up: a run that latches with the states at a rail passed once
+       it stopped moving.
+     - medium
+     - The start-up bench checks the final state. The output common mode
+       must lie near AGND, both VG lines off their rails and the
+       differential output within the offset bound, or the run reads as
+       not settled.
+     - row startup.
+   * - L6
+     - tt, -40 C, 3.15 V: codes 31 and 63 give the same cutoff above
+       nominal, and the search reported that the cutoff does not rise with
+       the code.
+     - medium
+     - The trim search treats a flat top above the nominal cutoff as
+       clipping and searches the rising part below it.
+     - tests/cases flat-top sweep and its test; rows cutoff.
    * - L7
      - The bench's source followed AGND ideally, so no run applied an
        input common-mode error, a common-mode ripple or a front-end load
@@ -190,7 +277,8 @@ here is listed in section 2 with its status.
      - The bench's front end takes its common mode from a source of its
        own, with an offset, a ripple tone at 2 fc and a DC load on AGND.
      - rows cutoff_cm_offset and rejection_cm_offset (tt, 20 mV below and
-       above AGND); make overload.
+       above AGND); make overload (volgmlp block bench results,
+       section 8).
    * - L8
      - RANGE = 0: the idle bridge plates floated, so every range change
        dumped their charge into V1 and V3.
@@ -198,24 +286,51 @@ here is listed in section 2 with its status.
      - Idle plates held at AGND in the cap_bridge. The settling after
        range flips, trim steps and an input step is measured with the pins
        driven through 1 kohm with 10 ns edges.
-     - make steps (doc/blocks.rst section 8).
-   * - L1
-     - tt, 3.0 V, -40 C: the trim reaches code 63 and the cutoff stays
-       22 to 24% low in both ranges.
-     - high
-     - The case is kept as rows of the project's own at tt, 3.0 V and
-       -40 C, which stand in signoff/pending. The lowest supply at which
-       the cutoff and THD are met is measured for each process and
-       temperature.
-     - rows cutoff_low and thd_low (signoff/volgmlp_low.toml); make
-       supply_sweep (doc/operating_region.rst).
+     - make steps (volgmlp block bench results, section 9).
+   * - L9
+     - A fresh machine: the test command stopped at once without pytest
+       and scipy, which only the CI script installed.
+     - medium
+     - make test builds its own Python environment in build/venv with
+       pinned packages, with pip's cache under build/.
+     - .ci/run calls make check on a clean clone with an empty HOME.
+   * - L10
+     - The VG buffers' phase margins were taken at a tap below the DAC's
+       lowest, and several comments and documents carried figures from
+       before g0 changed.
+     - low
+     - Margins taken at the taps of code 0 and code 63, the least of the
+       two printed. The figures in comments and documents were read again
+       and those of an earlier circuit replaced or given the run they came
+       from.
+     - rows pm_vg_pos and pm_vg_neg.
+   * - L11
+     - Every corner and range, after trim: the transmission zeros sat about
+       3% above the prototype's 1.589 and 2.387 fc, and the trim bench's
+       sweep of 60 points a decade moved the attenuation by 1.8 dB.
+     - medium
+     - Parasitics taken per node from the drawn CMFB and the core's
+       extraction, and a dense final sweep repeated at twice the density
+       (volgmlp design failures, sections 8, 9 and 11).
+     - rows zero_low, zero_high, sweep_density_db and sweep_density_pct,
+       on the extracted core.
 
 2 Runs
 ======
 
-The runs named above are benches of signoff/volgmlp.toml and
-signoff/volgmlp_cold.toml (whole circuit, in CI), of benches/blocks.toml
-(block benches, ``make blocks``) and of benches/crossings.toml (trim at
-125 C, ``make crossings``). Their figures are given in README section 2
-and in doc/blocks.rst, each with the run that made it. A run still missing
-is listed in signoff/pending.
+The rows are judged by ``signoff run`` on each configuration in signoff/,
+the whole circuit on the extracted core. signoff/volgmlp.toml holds the
+locked corners, signoff/volgmlp_cold.toml THD at -40 C,
+signoff/volgmlp_hot.toml the trimmed response at 125 C,
+signoff/volgmlp_low.toml tt at 3.0 V and -40 C, signoff/volgmlp_core.toml
+the drawn core alone with its DRC and LVS, and signoff/volgmlp_wells.toml
+the core bench with its well junctions. Their figures are given in the
+README, section 2, with the run that made them.
+
+The make targets run outside sign-off. ``make blocks`` runs the block
+benches at the three locked corners and ``make crossings`` at six corners
+where process, supply and passives cross. ``make overload`` and ``make
+steps`` run the whole circuit at tt, and ``make supply_sweep`` finds the
+lowest supply per process and temperature. Their figures are recorded in
+volgmlp block bench results and volgmlp operating region, each with the
+circuit it ran on.

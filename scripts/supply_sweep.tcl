@@ -25,7 +25,7 @@ set supplies     {3.0 3.1 3.2 3.3 3.4 3.5 3.6}
 set passives     {ss wcs tt "" ff bcs}
 set cells {"gm_cell", "cmfb", "cap_bank", "cap_bridge", "range_driver",
            "bias", "agnd_buffer", "dac", "vgp_buffer", "vgn_buffer",
-           "out_buffer"}
+           "out_buffer", "volgmlp_core"}
 
 set cases {}
 foreach process $processes {
@@ -71,6 +71,11 @@ proc write_config {path process temp} {
         append text "\n"
     }
     append text "\[library\]\ncells     = \[$cells\]\nschematic = \"build/xschem/{cell}.spice\"\n\n"
+
+    # The drawn core, so that every supply runs on its extraction
+    append text "\[\[cell\]\]\nname      = \"volgmlp_core\"\n"
+    append text "layout    = \"build/gds/volgmlp_core.gds\"\n"
+    append text "schematic = \"build/lvs/volgmlp_core.spice\"\n\n"
     append text "\[spice\]\noptions = \"gear reltol=1e-4 rshunt=1e12\"\n\n"
     foreach bench {trim thd} {
         append text "\[\[bench\]\]\nname    = \"$bench\"\n"

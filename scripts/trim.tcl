@@ -166,7 +166,8 @@ proc trim::measure {freqs gains fnominal} {
 }
 
 # Transmission zeros between fc and 10 fc, in units of fc. A notch is a
-# local minimum at least 6 dB below the gain 5% to either side of it. Near a
+# local minimum at least 3 dB below the gain 5% to either side of it. Loss
+# at the slow corner leaves the first notch only 5 dB deep on that scale. Near a
 # zero, lossy or not, the squared magnitude is a parabola in frequency, so
 # each notch is placed at the vertex through the minimum and its neighbours.
 proc trim::notches {freqs gains fc} {
@@ -186,7 +187,7 @@ proc trim::notches {freqs gains fc} {
         if {[expr {1.05 * $f}] > [lindex $freqs end]} { continue }
         set shoulder [expr {min([gain_at $freqs $gains [expr {$f / 1.05}]], \
                                 [gain_at $freqs $gains [expr {1.05 * $f}]])}]
-        if {$shoulder - $g < 6.0} { continue }
+        if {$shoulder - $g < 3.0} { continue }
 
         # Vertex of the parabola through the squared magnitudes
         set x0 [lindex $freqs [expr {$i - 1}]]

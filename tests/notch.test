@@ -62,6 +62,10 @@ test notches-1.5 {zeros in the other order of size} -body {
     notch_pair [zero_sweep 1e6 2.387 1.589 0.0] 1e6 3
 } -result {1.589 2.387}
 
+test notches-1.6 {a lossy zero 5.7 dB below its shoulder} -body {
+    notch_pair [zero_sweep 1e6 1.589 2.387 0.1] 1e6 2
+} -result {1.59 2.39}
+
 test notches-2.1 {a single zero is refused} -body {
     lassign [zero_sweep 1e6 1.589 50.0 0.0] freqs gains
     trim::notches $freqs $gains 1e6

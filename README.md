@@ -89,16 +89,22 @@ and works with an empty HOME. `make check PYTHON=/path/to/python` uses
 another interpreter that already has these packages, and `BASE_PYTHON`
 names the interpreter that builds the environment (default `python3`).
 
-`make blocks` runs the block benches at the three corners, and
-`make crossings` the trim at 125 C, outside sign-off; their figures are
-recorded in doc/blocks.rst. `make overload` runs the whole circuit at tt
-with the input common mode 0.3 V below and above AGND, a common-mode
-ripple and a front-end load on AGND, and `make steps` the settling after
-RANGE flips, TRIM steps and an input step of twice full scale at tt. Their
-figures are recorded in doc/blocks.rst as well. `make supply_sweep` finds
-the lowest supply at which the trimmed cutoff and the THD are met, for ss,
-tt and ff at -40, 27 and 125 C; its table is recorded in
-doc/operating_region.rst.
+`make layout` draws the filter core with Magic
+(layout/volgmlp_core.tcl), prints its area and MIM area, and writes the
+GDS and the core's LVS netlist under build/. `make core-wiring` prints the
+wiring capacitance of the extracted core by state, and `make core-wells`
+runs the core bench on the extraction with its well junctions added.
+
+`make blocks` runs the block benches at the three locked corners and
+`make crossings` at six corners where process, supply and passives cross,
+outside sign-off. `make overload` runs the whole circuit at tt with the
+input common mode 0.3 V below and above AGND, a common-mode ripple and a
+front-end load on AGND, and `make steps` the settling after RANGE flips,
+TRIM steps and an input step of twice full scale at tt. Their figures are
+recorded in volgmlp block bench results. `make supply_sweep` finds the
+lowest supply at which the trimmed cutoff and the THD are met, for ss, tt
+and ff at -40, 27 and 125 C, and its table is recorded in volgmlp
+operating region.
 
 ## 4 Contents
 
@@ -106,9 +112,10 @@ doc/operating_region.rst.
 |---|---|
 | cells/ | leaf schematics and symbols (xschem); cells/dac.sch is written by cells/dac.tcl |
 | netlist/ | filter core and top level (hand-written SPICE); ladder.param is written by scripts/ladder.tcl |
-| design/ladder.dat | ladder prototype, scaling and parasitic estimates |
-| scripts/ | netlisting, ladder sizing, the trim routine and loop margins (Tcl) |
-| benches/ | ngspice decks and command benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| design/ladder.dat | ladder prototype, scaling, and parasitic estimates per node |
+| layout/ | Magic script of the drawn core and the KLayout script of its picture |
+| scripts/ | netlisting, ladder sizing, the trim routine, loop margins, the supply sweep and the core's wiring and wells (Tcl) |
+| benches/ | ngspice decks and command benches, block bench configurations |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest and tcltest suites, test inputs and planted faults |
-| doc/ | design review, design failures, block bench results and the operating region |
+| doc/ | design review, design failures, block bench results, the operating region and the slow-corner attempts (doc/attempts) |
