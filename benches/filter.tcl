@@ -81,14 +81,16 @@ proc cutoff {code} {
 # ----------------------------------------------------------------------------
 # Ripple rejection
 # ----------------------------------------------------------------------------
-# The ripple tone at 2 fc is the 10th harmonic of the fc/5 signal tone. With
+# The ripple tone at 2 fc is the 10th harmonic of the fc/5 signal tone.
+# Six signal periods are run because the slowest pole's transient has
+# fallen by about 90 dB when fourier reads the last one. With
 # states set, the mean input and state common modes against AGND over the
 # last signal period are printed too, and the largest state excursion.
 proc rejection {code states} {
     global range fnominal macro stimulus
     set tone   [expr {$fnominal / 5.0}]
     set period [expr {1.0 / $tone}]
-    set stop   [expr {12.0 * $period}]
+    set stop   [expr {6.0 * $period}]
     set text [deck_head "volgmlp rejection, code $code" $macro [dict merge $stimulus [dict create \
         code $code range $range tone1_amp 0.1 tone1_freq $tone \
         tone2_amp 0.1 tone2_freq [expr {10.0 * $tone}]]]]
@@ -187,7 +189,7 @@ switch -- $mode {
             code $code range $range tone1_amp $amplitude tone1_freq $tone]]]
         append text ".control\n"
         append text "set num_threads=1\n"
-        append text "tran [expr {$period / 400.0}] [expr {12.0 * $period}] 0 [expr {$period / 400.0}]\n"
+        append text "tran [expr {$period / 400.0}] [expr {6.0 * $period}] 0 [expr {$period / 400.0}]\n"
         append text "fourier $tone v(outp,outn)\n"
         append text "let spectrum = fourier11\n"
         append text "let harmonics = sqrt(spectrum\[1\]\[2\]^2 + spectrum\[1\]\[3\]^2 + spectrum\[1\]\[4\]^2 + spectrum\[1\]\[5\]^2 + spectrum\[1\]\[6\]^2 + spectrum\[1\]\[7\]^2 + spectrum\[1\]\[8\]^2 + spectrum\[1\]\[9\]^2)\n"

@@ -417,8 +417,8 @@ from the edge until the differential output stays within 2 mV of the held
 run, which is 0.5% of the 0.4 Vpp full scale. The largest difference after
 the edge is given with its sign. The figures were printed by ``make steps``
 (``signoff sim benches/steps.toml range_flip trim_one trim_large input_step
---corner tt --at range=0,1 -j 2``), which took 35 minutes with two
-simulations at a time.
+--corner tt --at range=0,1 -j 2``) on the extracted core, which took 42
+minutes with two simulations at a time.
 
 RANGE was flipped under a 50 kHz signal, which is fc/5 of the 250 kHz range
 and lies in both passbands. The input gives 0.4 Vpp differential at the
@@ -433,11 +433,11 @@ range all along.
      - Settling (us)
      - Largest difference (mV)
    * - RANGE 0 to 1 (1 MHz to 250 kHz)
-     - 7.07
-     - 120.0
+     - 7.04
+     - 119.5
    * - RANGE 1 to 0 (250 kHz to 1 MHz)
-     - 1.60
-     - -58.9
+     - 1.59
+     - -58.4
 
 TRIM was stepped under an fc/5 signal of the range in use, scaled for
 0.4 Vpp differential at the output.
@@ -453,28 +453,28 @@ TRIM was stepped under an fc/5 signal of the range in use, scaled for
    * - 29 to 30
      - 0.75
      - -3.0
-     - 1.31
+     - 1.32
      - -2.5
    * - 30 to 29
      - 0.64
      - 2.8
-     - 1.17
-     - 2.4
+     - 1.18
+     - 2.5
    * - 29 to 45
-     - 1.69
-     - -46.5
-     - 4.91
-     - -41.2
+     - 1.67
+     - -46.7
+     - 4.88
+     - -41.3
    * - 45 to 29
-     - 2.21
-     - 48.9
-     - 7.24
-     - 42.0
+     - 2.19
+     - 49.1
+     - 7.19
+     - 42.1
 
-A differential input step of 0.78 V was applied with no signal, held for
+A differential input step of 0.79 V was applied with no signal, held for
 40/fc and released. It is twice the 0.4 V full-scale span, divided by the
-DC gain at code 29 (+0.2 dB). Each edge is compared with the operating
-point that its input level gives. The output moves 0.658 V rather than
+DC gain at code 29 (+0.1 dB). Each edge is compared with the operating
+point that its input level gives. The output moves 0.652 V rather than
 0.8 V, because the step drives the input elements beyond their linear
 range.
 
@@ -485,11 +485,11 @@ range.
      - Range 0
      - Range 1
    * - Settled output change (V)
-     - 0.658
-     - 0.658
+     - 0.652
+     - 0.652
    * - Settling after the step (us)
-     - 4.70
-     - 6.79
+     - 5.42
+     - 6.75
    * - Settling after the release (us)
-     - 9.88
-     - 38.6
+     - 9.86
+     - 36.6
