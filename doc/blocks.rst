@@ -297,9 +297,10 @@ The bench's front end takes its common mode from a source of its own at
 VDD/2 plus an offset, not from AGND. It can add a common-mode ripple and
 draw a DC current from AGND. Two rows of the project's own in
 signoff/volgmlp.toml hold the cutoff and the rejection at tt with the
-common mode 20 mV below and above AGND. The run ``signoff sim
-signoff/volgmlp.toml trim reject --corner tt -j 2`` gave the following
-figures, with the common mode at AGND for comparison.
+common mode 20 mV below and above AGND. The run ``signoff run
+signoff/volgmlp.toml`` by .ci/run at commit 6c9b802, on the extracted
+core, gave the following figures, with the common mode at AGND for
+comparison.
 
 .. list-table::
    :header-rows: 1
@@ -310,20 +311,20 @@ figures, with the common mode at AGND for comparison.
      - Rejection, range 0 (dB)
      - Rejection, range 1 (dB)
    * - -20 mV
-     - -0.28
-     - -1.21
-     - 57.86
-     - 57.71
+     - 0.87
+     - -0.76
+     - 57.82
+     - 57.55
    * - 0
-     - -0.27
-     - -1.21
-     - 57.86
-     - 57.71
+     - 0.87
+     - -0.76
+     - 57.82
+     - 57.56
    * - +20 mV
-     - -0.26
-     - -1.20
-     - 57.87
-     - 57.72
+     - 0.88
+     - -0.76
+     - 57.83
+     - 57.56
 
 In the overload case the common mode lies 0.3 V below or above AGND and
 carries a ripple of 0.1 V at 2 fc, and the front end draws 20 uA from AGND.

@@ -29,39 +29,75 @@ temperature range is -40 to 125 C.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/volgmlp.toml`, one
-whole run on the schematic with estimated wire loads; the bench of each row
-is named in its first column and the corner in the column heading (range 0
-is 1 MHz, range 1 is 250 kHz). The slow corner misses the cutoff and THD
-rows because the VG lines reach their rails (signoff/pending).
+The figures below come from one run of .ci/run on a clean clone of
+commit 6c9b802, which ran `signoff run` on each configuration in
+signoff/ in 31 minutes on 8 cores. Every whole-circuit row ran on the
+extracted core, marked extracted below. The leaf cells around the core
+are simulated from their schematics, which is why signoff's own tables
+say "on the schematic". Each command bench prints
+`note: volgmlp_core is simulated from its layout extraction, 1094 wiring
+capacitors` and `core_wiring_pf = 7.299`, which shows that it simulates
+the extraction. Range 0 is 1 MHz and range 1 is 250 kHz.
 
-| Row (bench) | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
+The rows of signoff/volgmlp.toml at the three locked corners are given
+first, with the bench of each row in its first column.
+
+| Row (bench), extracted | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
 |---|---|---|---|---|---|---|---|
-| Cutoff error after trim, % (trim) | -4 to 4 | 1.49 | 1.58 | 1.64 | -1.66 | -63.7 | -63.9 |
-| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.29 | 1.21 | 1.16 | 1.23 | 1.24 | 1.14 |
-| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 51.9 | 51.7 | 52.0 | 49.0 | 49.5 | 52.9 |
-| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -49.1 | -49.5 | -51.3 | -52.2 | -34.3 | -34.6 |
-| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 55.9 | 55.2 | 55.4 | 55.7 | 55.7 | 55.0 |
-| Start-up settling, us (startup) | 200 max | 12.0 | 18.5 | 18.6 | 23.2 | 26.8 | 34.4 |
-| Trim code found (trim) | | 29 | 29 | 45 | 44 | 63 | 63 |
+| Cutoff error after trim, % (trim) | -4 to 4 | 0.87 | -0.76 | 0.05 | -0.88 | -62.4 | -62.6 |
+| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.09 | 1.09 | 1.06 | 1.03 | 1.20 | 1.17 |
+| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 56.1 | 55.2 | 55.7 | 55.2 | 55.5 | 55.2 |
+| First zero, fc (trim) | 1.5731 to 1.6049 | 1.5783 | 1.5804 | 1.5860 | 1.5872 | 1.5694 | 1.5714 |
+| Second zero, fc (trim) | 2.3631 to 2.4109 | 2.3670 | 2.3709 | 2.3837 | 2.3821 | 2.3455 | 2.3554 |
+| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -48.3 | -48.1 | -48.9 | -50.7 | -35.0 | -35.1 |
+| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 57.8 | 57.6 | 57.6 | 57.4 | 56.5 | 55.4 |
+| Start-up settling, us (startup) | 200 max | 11.2 | 11.6 | 10.8 | 11.9 | not settled | not settled |
+| Trim code found (trim) | | 29 | 28 | 45 | 44 | 63 | 63 |
 
-Rows judged at one corner or without a range are given next.
+The slow corner misses the cutoff, THD, zero and start-up rows because
+the VG lines reach their rails at every code. These rows stand in
+signoff/pending with the three attempt records. The density of the final
+sweep moves no figure by more than 0.0002 dB or 0.004% when it doubles.
+
+Rows judged at one corner, without a range or in another configuration
+are given next. All are extracted.
 
 | Row (bench) | Limit | Figure | Where |
 |---|---|---|---|
-| Output noise, 1 kHz to 2 fc, uVrms (noise, .noise) | 300 max | 130 and 70.5 | tt, range 0 and 1 |
-| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 4.36 | tt |
-| Supply current, mA (idd) | 2.0 max | 0.585 | tt, both ranges |
-| Phase margin, VGP buffer, deg (stab) | 45 min | 70.6 | ff_hot, least of three corners |
+| Output noise, 1 kHz to 2 fc, uVrms (noise, .noise) | 300 max | 162 and 91.2 | tt, range 0 and 1 |
+| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 5.59 | tt |
+| Supply current, mA (idd) | 2.0 max | 0.629 | tt, both ranges |
+| Phase margin, VGP buffer, deg (stab) | 45 min | 70.0 | ff_hot, least of three corners |
 | Phase margin, VGN buffer, deg (stab) | 45 min | 66.6 | ff_hot, least of three corners |
 | Phase margin, AGND follower, deg (stab) | 45 min | 67.7 | ff_hot, least of three corners |
 | Phase margin, output buffer, deg (stab) | 45 min | 70.7 | ff_hot, least of three corners |
-| Phase margin, common-mode loops, deg (stab) | 45 min | 56.9 | ss_cold, least of five loops and three corners |
-| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | 1.64 and -3.29 | ff_hot, range 0 and 1 |
-| THD at -40 C, dBc (thd in signoff/volgmlp_cold.toml) | -40 max | -44.4 and -42.4 | tt and ff at -40 C, range 0 |
+| Phase margin, common-mode loops, deg (stab) | 45 min | 84.6 | ss_cold, least of five loops and three corners |
+| DC gain margin, common-mode loops, dB (stab) | 6 min | 14.4 | ff_hot, least of five loops and three corners |
+| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | -1.66 and -2.62 | ff_hot, range 0 and 1 |
+| Cutoff error in ten mismatch samples, % (trim) | -4 to 4 | -1.07 to 1.26 | tt, both ranges |
+| Ripple in ten mismatch samples, dB (trim) | 1.5 max | 1.20 at most | tt, both ranges |
+| Attenuation in ten mismatch samples, dB (trim) | 40 min | 54.9 at least | tt, both ranges |
+| Cutoff error, input common mode 20 mV off AGND, % (trim) | -4 to 4 | -0.76 to 0.88 | tt, both ranges |
+| Rejection, input common mode 20 mV off AGND, dB (reject) | 40 min | 57.6 at least | tt, both ranges |
+| THD at -40 C, dBc (thd, signoff/volgmlp_cold.toml) | -40 max | -44.2 and -42.1 | tt and ff at -40 C, worst range |
+| Cutoff error at ss, 3.6 V, 125 C, % (trim, signoff/volgmlp_hot.toml) | -4 to 4 | -0.09 and -0.05 | range 0 and 1 |
+| Attenuation at ss, 3.6 V, 125 C, dB (trim, signoff/volgmlp_hot.toml) | 40 min | 56.3 and 55.2 | range 0 and 1 |
+| Cutoff error at tt, 3.0 V, -40 C, % (trim, signoff/volgmlp_low.toml) | -4 to 4 | -23.0 and -22.4 | range 0 and 1, missed |
+| THD at tt, 3.0 V, -40 C, dBc (thd, signoff/volgmlp_low.toml) | -40 max | -37.4 and -37.9 | range 0 and 1, missed |
+| Cutoff error with the well junctions, % (trim, signoff/volgmlp_wells.toml) | -4 to 4 | -1.21 to -0.22 | tt and ff_hot, both ranges |
+| Attenuation with the well junctions, dB (trim, signoff/volgmlp_wells.toml) | 40 min | 55.2 at least | tt and ff_hot, both ranges |
 
-The behavioural model and the drawn core are not built yet, so no figure is
-marked model or extracted.
+The drawn core alone is judged by signoff/volgmlp_core.toml. It has no
+DRC error and matches its schematic in LVS, and the core bench reads an
+attenuation of 55.1 dB at least (55.35 and 55.12 dB at tt) at the three
+locked corners in both ranges, against 40 dB. `make layout` gives the
+core as 1251.6 um by 602.8 um (754,464 um2), with 170,910 um2 of MIM
+including its dummy plates. The picture is doc/volgmlp_core.png, drawn by
+layout/volgmlp_core_png.rb.
+
+The behavioural model is not built yet, so no figure is marked model.
+The lowest supply per process and temperature is given in volgmlp
+operating region, and the block figures in volgmlp block bench results.
 
 ## 3 Use
 
