@@ -45,9 +45,9 @@ set macro {netlist/ladder.param netlist/volgmlp_core.spice
 
 # One AC sweep at a code, returned as {freqs gains_db}; each sweep runs
 # once. Sweep the whole span from fc/100 to 60 fc in one analysis at the
-# given density, because each analysis recomputes the operating point and
-# that takes most of the deck's time. A supply other than the corner's own
-# is given as the third argument.
+# given density, because each analysis recomputes the operating point,
+# which takes longer than a thousand points a decade. A supply other than
+# the corner's own is given as the third argument.
 proc sweep {code {density 1000} {supply ""}} {
     global range fnominal workdir macro stimulus
     set name ac_code${code}_d$density
