@@ -12,12 +12,12 @@ CORNERS := tt ss_cold ff_hot
 VENV        := build/venv
 PYTHON      ?= $(VENV)/bin/python
 BASE_PYTHON ?= python3
-PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
-        core-wells core-wiring overload steps supply_sweep clean
+        core-wells core-wiring kit-rules model plots overload steps supply_sweep clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -85,6 +85,10 @@ build/wells/volgmlp_core.spice: build/gds/volgmlp_core.gds build/lvs/volgmlp_cor
 core-wells: build/wells/volgmlp_core.spice
 	tclsh benches/core_wells.tcl build/wells/volgmlp_core.spice build/wells
 
+# Kit rules LU.b, M1.e, Mn.e, Mn.f and TM2.bR on the flat core
+kit-rules: build/gds/volgmlp_core.gds
+	$(PYTHON_EXE) scripts/kit_rules.py build/gds/volgmlp_core.gds volgmlp_core
+
 # Wiring capacitance of the extracted core by state: ground per node,
 # couplings between states, P against N
 core-wiring: layout
@@ -107,7 +111,7 @@ $(VENV)/installed: Makefile
 	touch $@
 
 test: all $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
 	tclsh tests/all.tcl
 
 # Every configuration in signoff/ is run whole; the last line of each run
@@ -118,7 +122,7 @@ signoff: all layout build/wells/volgmlp_core.spice
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Typical-corner runs of the main function
@@ -126,6 +130,20 @@ check: test signoff
 main: all layout
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) reject --corner tt
+
+# ----------------------------------------------------------------------------
+# Model from block runs at the three corners, with its transistor comparison
+# ----------------------------------------------------------------------------
+model: all layout
+	mkdir -p build/model
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --at range=0,1 -j 2 \
+	    --out build/model/$$corner | tee build/model/$$corner.txt || exit 1; \
+	done
+
+# Datasheet plots from the model runs above (make model)
+plots: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+	$(PYTHON) scripts/plot_datasheet.py build/model doc
 
 # ----------------------------------------------------------------------------
 # Block benches at the three corners, outside sign-off
