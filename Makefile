@@ -17,7 +17,7 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
-        core-wells core-wiring kit-rules model plots overload steps supply_sweep clean
+        core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -136,9 +136,23 @@ main: all layout
 # ----------------------------------------------------------------------------
 model: all layout
 	mkdir -p build/model
+	git rev-parse --short HEAD > build/model/commit.txt
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --at range=0,1 -j 2 \
 	    --out build/model/$$corner | tee build/model/$$corner.txt || exit 1; \
+	done
+
+# Model trim codes at 3.3 V from -40 to 125 C at ss, tt and ff, each with
+# the transistor cutoff at the model's code
+TABLE_CORNERS := tt_m40 tt_0 tt_27 tt_85 tt_125 ss_m40 ss_0 ss_27 ss_85 ss_125 \
+                 ff_m40 ff_0 ff_27 ff_85 ff_125
+
+trim-table: all layout
+	mkdir -p build/trim_table
+	git rev-parse --short HEAD > build/trim_table/commit.txt
+	for corner in $(TABLE_CORNERS); do \
+	  signoff sim benches/trim_table.toml model --corner $$corner --at range=0,1 -j 2 \
+	    --out build/trim_table/$$corner | tee build/trim_table/$$corner.txt || exit 1; \
 	done
 
 # Datasheet plots from the model runs above (make model)

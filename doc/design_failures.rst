@@ -157,3 +157,26 @@ element loss at that corner leaves the first zero of that sample only
 since only minima above fc count. The failing sweep of sample 2, read
 again with the new bound, gives notches at 1.553 and 2.318 fc.
 tests/notch.test holds a zero 5.7 dB deep.
+
+13 Model bench: one operating point per code
+============================================
+
+The first model bench solved the DAC, both VG buffers and the bias at each
+of the 64 codes (``signoff sim signoff/volgmlp.toml model --corner tt
+--at range=0``). Every code change needed gmin stepping at the tight
+reltol that the switch trees need, and the 64 operating points took
+2.5 minutes. The switch trees carry no DC current, so each line's input is
+the tap that the code selects. The bench now reads all 64 taps from one
+operating point and each VG buffer from one DC sweep of its input, and
+the whole model bench takes about one minute a range.
+
+14 Flat top in the model's trim check
+=====================================
+
+The first model bench at tt counted one failure: the cutoff at code 63
+of range 1 came out 1e-5 below the cutoff at code 62. Above code 47 a VG
+line sits at its rail, so gm and the cutoff stay flat, and the bisection
+places a flat cutoff only to 1e-5. The check now asks that the cutoff
+does not fall by more than ten times the bisection's resolution. A code
+that selects the wrong tap moves the cutoff by about 3%, far beyond that,
+and tests/model.test holds such a case.

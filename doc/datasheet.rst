@@ -1,0 +1,504 @@
+==================
+volgmlp datasheet
+==================
+
+1 Description
+=============
+
+volgmlp is a fifth-order elliptic gm-C lowpass filter for the IHP SG13G2
+process. It sits between the current- and voltage-sense nodes of a
+power-management chip and its telemetry ADC, and removes the switching
+ripple before sampling. RANGE selects a cutoff of 1 MHz or 250 kHz, and
+the 6-bit TRIM code sets gm/C, so that firmware holds the cutoff over
+process and temperature from a table (section 6).
+
+The filter simulates a doubly terminated pi ladder with 1 dB of passband
+ripple and 55 dB of stopband attenuation by its node voltages. Each of the
+five states is held on a pair of grounded MIM banks and driven by
+Park-Schaumann four-transistor transconductors. The bridge capacitors C2
+and C4 set the transmission zeros at 1.589 fc and 2.387 fc. The path is
+pseudo-differential, and every state pair has its own common-mode
+feedback.
+
+::
+
+    INP --+   +-------------- volgmlp_core (P and N sides) ---------------+
+    INN --+-->| 2gm > V1 <> I2 <> V3 <> I4 <> V5 ------------------------+-->  out_buffer  OUTP
+              |        +-- C2 --+  +-- C4 --+                              |    out_buffer  OUTN
+              |  cap_bank (C or 4C) and cmfb on each of the five node pairs|
+              +-----------^-------------------^-------------------^--------+
+                          | VGP, VGN          | AGND              | RANGE_H, RANGE_L
+    TRIM[5:0] --> dac --> vgp_buffer, vgn_buffer   agnd_buffer     range_driver <-- RANGE
+    IBIAS --> bias --> NB, PB to every block
+
+2 Pins
+======
+
+The macro has the following pins. RANGE and TRIM are static CMOS levels
+of the VDD domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+   * - INP, INN
+     - input
+     - differential input, common mode at AGND within 20 mV
+   * - OUTP, OUTN
+     - output
+     - differential output, each side drives 5 pF through 500 ohm
+   * - AGND
+     - output
+     - VDD/2, the reference for the sense front end's common mode
+   * - IBIAS
+     - input
+     - 10 uA bias current sunk by the macro
+   * - RANGE
+     - input
+     - 0 selects 1 MHz (C), 1 selects 250 kHz (4C)
+   * - TRIM[5:0]
+     - input
+     - gm/C trim code, binary, 0 is the lowest gm
+
+3 Operating conditions
+======================
+
+The macro is specified from 3.0 to 3.6 V and from -40 to 125 C. Full scale
+is 0.4 Vpp differential at the output. The lowest supply at which the
+trimmed cutoff lies within 4% and the THD is -40 dBc or less depends on
+process and temperature, as the following table gives. It comes from
+``make supply_sweep`` on the extracted core (volgmlp operating region,
+section 2). The passives follow the process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 27 C
+     - 125 C
+   * - ss
+     - 3.4 V
+     - 3.3 V
+     - 3.0 V
+   * - tt
+     - 3.1 V
+     - 3.0 V
+     - 3.0 V
+   * - ff
+     - 3.0 V
+     - 3.0 V
+     - 3.0 V
+
+4 Electrical characteristics
+============================
+
+4.1 Marks and runs
+------------------
+
+Each figure is marked with its source. Extracted means the whole circuit
+in ngspice with the drawn core simulated from its layout extraction
+(capacitance only) and the other blocks from their schematics. Model
+means the real-number SystemVerilog model (section 7). The extracted
+figures come from one run of .ci/run on a clean clone of commit 6c9b802,
+which ran ``signoff run`` on each configuration in signoff/. The model
+figures come from ``make model`` at commit 5b266e2. The corners are tt
+(3.3 V, 27 C), ss_cold (3.0 V, -40 C, worst-case passives) and ff_hot
+(3.6 V, 125 C, best-case passives). Range 0 is 1 MHz and range 1 is
+250 kHz.
+
+4.2 Filter response after trim
+------------------------------
+
+The trim routine searches the code by AC sweeps and takes the one nearest
+the nominal cutoff. The cutoff is the last frequency at which the gain is
+1 dB below its value at fc/100. The following figures are extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 0
+     - tt 1
+     - ff_hot 0
+     - ff_hot 1
+     - ss_cold 0
+     - ss_cold 1
+   * - Cutoff error (%)
+     - -4 to 4
+     - 0.87
+     - -0.76
+     - 0.05
+     - -0.88
+     - -62.4 (missed)
+     - -62.6 (missed)
+   * - Passband ripple to 0.9 fc (dB)
+     - 1.5 max
+     - 1.09
+     - 1.09
+     - 1.06
+     - 1.03
+     - 1.20
+     - 1.17
+   * - Attenuation, 1.55 fc to 10 fc (dB)
+     - 40 min
+     - 56.1
+     - 55.2
+     - 55.7
+     - 55.2
+     - 55.5
+     - 55.2
+   * - First zero (fc)
+     - 1.5731 to 1.6049
+     - 1.5783
+     - 1.5804
+     - 1.5860
+     - 1.5872
+     - 1.5694 (missed)
+     - 1.5714 (missed)
+   * - Second zero (fc)
+     - 2.3631 to 2.4109
+     - 2.3670
+     - 2.3709
+     - 2.3837
+     - 2.3821
+     - 2.3455 (missed)
+     - 2.3554 (missed)
+   * - Trim code found
+     -
+     - 29
+     - 28
+     - 45
+     - 44
+     - 63
+     - 63
+
+The magnitude response of the extracted circuit in both ranges at the
+three corners is drawn below, each at the code that the model picks for
+the nominal cutoff (section 5). The curves are the transistor sweeps of
+``make model`` at commit 5b266e2, drawn by scripts/plot_datasheet.py
+(``make plots``).
+
+.. image:: response.png
+
+4.3 Rejection and distortion
+----------------------------
+
+Rejection is the output at an fc/5 signal against the output at a 2 fc
+ripple tone of the same input amplitude. THD is read at 0.4 Vpp
+differential output and fc/5. The following figures are extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 0
+     - tt 1
+     - ff_hot 0
+     - ff_hot 1
+     - ss_cold 0
+     - ss_cold 1
+   * - Ripple rejection, 2 fc against fc/5 (dB)
+     - 40 min
+     - 57.8
+     - 57.6
+     - 57.6
+     - 57.4
+     - 56.5
+     - 55.4
+   * - THD (dBc)
+     - -40 max
+     - -48.3
+     - -48.1
+     - -48.9
+     - -50.7
+     - -35.0 (missed)
+     - -35.1 (missed)
+
+The attenuation below DC from 0.1 fc to 10 fc in range 0 is drawn below,
+the extracted circuit in full lines and the model in dotted lines, with
+the 2 fc ripple marked. It comes from the same run and script as the
+response above.
+
+.. image:: rejection.png
+
+4.4 Offset, noise and power
+---------------------------
+
+The following figures are extracted, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Conditions
+   * - Output offset sigma (mV)
+     - 8 max
+     - 5.59
+     - 30 fixed-seed mismatch samples, transient
+   * - Output noise, 1 kHz to 2 fc (uVrms)
+     - 300 max
+     - 162 and 91.2
+     - range 0 and range 1, from .noise
+   * - Supply current (mA)
+     - 2.0 max
+     - 0.629
+     - both ranges, from a transient
+
+4.5 Stability and start-up
+--------------------------
+
+The following figures are extracted, the least of the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Phase margin of the VGP buffer (deg)
+     - 45 min
+     - 70.0
+   * - Phase margin of the VGN buffer (deg)
+     - 45 min
+     - 66.6
+   * - Phase margin of the AGND follower (deg)
+     - 45 min
+     - 67.7
+   * - Phase margin of the output buffer (deg)
+     - 45 min
+     - 70.7
+   * - Phase margin of the common-mode loops (deg)
+     - 45 min
+     - 84.6
+   * - DC gain margin of the common-mode loops (dB)
+     - 6 min
+     - 14.4
+   * - Start-up settling from a supply ramp (us)
+     - 200 max
+     - 11.9 at tt and ff_hot, not settled at ss_cold (missed)
+
+4.6 Further rows
+----------------
+
+The rows of the project's own configurations are given below. All are
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Conditions
+   * - Cutoff error, code held from 3.0 to 3.6 V (%)
+     - -4 to 4
+     - -1.66 and -2.62
+     - ff_hot, range 0 and 1
+   * - Cutoff error, ten mismatch samples (%)
+     - -4 to 4
+     - -1.07 to 1.26
+     - tt, both ranges
+   * - Cutoff error, input common mode 20 mV off AGND (%)
+     - -4 to 4
+     - -0.76 to 0.88
+     - tt, both ranges
+   * - Rejection, input common mode 20 mV off AGND (dB)
+     - 40 min
+     - 57.6 at least
+     - tt, both ranges
+   * - THD at -40 C (dBc)
+     - -40 max
+     - -44.2 and -42.1
+     - tt and ff at 3.3 and 3.6 V, worst range
+   * - Cutoff error at ss, 3.6 V, 125 C (%)
+     - -4 to 4
+     - -0.09 and -0.05
+     - range 0 and 1
+   * - Cutoff error at tt, 3.0 V, -40 C (%)
+     - -4 to 4
+     - -23.0 and -22.4 (missed)
+     - range 0 and 1
+   * - Attenuation of the drawn core alone (dB)
+     - 40 min
+     - 55.1 at least
+     - three corners, both ranges
+
+5 Trim
+======
+
+The DAC's taps are geometric in the overdrive, so each code moves gm by
+about 3%. The cutoff of the model against the code is drawn below for the
+three corners and both ranges, from ``make model`` at commit 5b266e2. At
+tt the cutoff stops rising above code 47, where a VG line reaches its
+rail. At ss_cold both lines sit on their rails at every code and the
+cutoff stays at 37% of nominal.
+
+.. image:: trim.png
+
+6 Trim code against temperature
+===============================
+
+Firmware holds one code per range and temperature. The table below gives
+the code that the model picks for the nominal cutoff at 3.3 V, first for
+range 0 and then for range 1. The cutoff error of the extracted circuit
+at that code follows each code in brackets. The table comes from ``make
+trim-table`` at commit 5b266e2 with benches/trim_table.toml added, which
+runs the model bench at each process and temperature with the passives
+of the process, and was printed by scripts/trim_table.py. The model's
+cutoff lies within 1.05% of the extracted circuit's in all 30 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 0 C
+     - 27 C
+     - 85 C
+     - 125 C
+   * - ss
+     - 29 (-11.6%) and 58 (-11.7%)
+     - 24 (-0.5%) and 24 (-0.5%)
+     - 29 (-0.7%) and 29 (-0.6%)
+     - 39 (-0.6%) and 39 (-0.6%)
+     - 45 (-1.1%) and 45 (-1.1%)
+   * - tt
+     - 15 (+0.4%) and 14 (-0.8%)
+     - 24 (+1.5%) and 23 (+0.1%)
+     - 29 (+0.8%) and 28 (-0.8%)
+     - 39 (+0.4%) and 39 (+1.4%)
+     - 45 (-0.4%) and 45 (+0.5%)
+   * - ff
+     - 15 (+1.9%) and 13 (-0.2%)
+     - 23 (+0.1%) and 22 (-0.2%)
+     - 29 (+1.6%) and 28 (+1.2%)
+     - 39 (+0.5%) and 38 (-0.3%)
+     - 46 (+2.5%) and 45 (+1.5%)
+
+At ss and -40 C the VG lines reach their rails at every code, so the
+cutoff stays 11.6% low at 3.3 V and any code gives the same cutoff. That
+case needs 3.4 V (section 3).
+
+7 Behavioural model
+===================
+
+model/volgmlp.sv is a real-number SystemVerilog model of the macro. It
+cascades, in the order of the ladder, the biquad with the lower-Q pole
+pair and the upper zero, the biquad with the high-Q pair and the lower
+zero, and the real pole, each scaled to unity at DC, then the DC gain.
+Every pole and zero frequency scales with the gm that TRIM selects, taken
+from a table of 64 codes, and RANGE switches the whole set. The output
+common mode is AGND plus the output buffer's offset.
+
+The parameters of a corner come from block runs of that corner only.
+benches/model.tcl runs the DAC taps against code and each VG buffer
+against its input, each composite's gm and output conductance against
+its VG overdrive, the banks and bridges in both ranges, the element's
+input and output capacitance and delay, the CMFB's differential load and
+the output buffer's gain and offset. It reads the wiring of each state
+node from the core's extraction. scripts/model.tcl maps these through the
+ladder's state equations to poles and zeros. Nothing is fitted to the
+whole circuit's response.
+
+model/volgmlp_bench.sv switches RANGE both ways and steps TRIM through
+every code. At each code it checks the settled DC gain within 0.01% of
+full scale, finds the cutoff by tones, and checks that the cutoff does not
+fall as the code rises. It checks the 4:1 ratio of the ranges within 3% at
+every code and stops on a NaN output. The following figures are model
+against extracted, at the code that the model picks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 0
+     - tt 1
+     - ff_hot 0
+     - ff_hot 1
+     - ss_cold 0
+     - ss_cold 1
+   * - Code
+     -
+     - 29
+     - 28
+     - 45
+     - 44
+     - 22
+     - 12
+   * - Model cutoff (kHz)
+     -
+     - 1000.9
+     - 247.6
+     - 990.8
+     - 247.2
+     - 373.8
+     - 93.1
+   * - Extracted cutoff (kHz)
+     -
+     - 1008.5
+     - 248.1
+     - 1000.3
+     - 247.7
+     - 376.1
+     - 93.4
+   * - Cutoff match (%)
+     - 3 max
+     - 0.75
+     - 0.19
+     - 0.95
+     - 0.20
+     - 0.59
+     - 0.30
+   * - Bench failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+8 Layout
+========
+
+The filter core (gm_cells, CMFB cells, banks, bridges and their switches)
+is drawn as one cell, volgmlp_core, by layout/volgmlp_core.tcl. It
+measures 1251.6 um by 602.8 um (754,464 um2) and holds 170,910 um2 of MIM
+with its dummy plates (``make layout``). It has no DRC error and matches
+its schematic in LVS (signoff/volgmlp_core.toml). The project's own
+script finds no violation of LU.b and the wide-metal spacing rules on it
+(``make kit-rules``). The buffers, the DAC, the bias and the range driver
+are not drawn.
+
+.. image:: volgmlp_core.png
+
+9 Limitations
+=============
+
+At ss, 3.0 V and -40 C the VG lines reach their rails at every code, so
+the cutoff stays 62% low and the THD, zero and start-up rows are missed.
+Four sg13_hv thresholds and the overdrive that linearity needs do not fit
+a 3.0 V supply at the slow process (volgmlp architecture, section 5). The
+lowest supply per process and temperature is given in section 3.
+
+The noise figures come from .noise, since ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+The well junctions of the isolated p-wells are not in the extracted
+netlist that signoff simulates. A run with one isolbox per drawn well
+(``make core-wells``) moves the core's attenuation by less than 0.1 dB.
+
+The supply ripple rejection (a 2 fc tone on VDD, read at the differential
+output over mismatch samples and at the output common mode) is not
+measured yet.

@@ -95,14 +95,28 @@ core as 1251.6 um by 602.8 um (754,464 um2), with 170,910 um2 of MIM
 including its dummy plates. The picture is doc/volgmlp_core.png, drawn by
 layout/volgmlp_core_png.rb.
 
-The behavioural model is not built yet, so no figure is marked model.
-The lowest supply per process and temperature is given in volgmlp
-operating region, and the block figures in volgmlp block bench results.
+The rows of the behavioural model come from `make model` at commit
+5b266e2, which runs the model bench of signoff/volgmlp.toml at the three
+locked corners. Each compares the model's cutoff with the extracted
+circuit's at the code that the model picks for the nominal cutoff.
+
+| Row (bench), model against extracted | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
+|---|---|---|---|---|---|---|---|
+| Cutoff match, % (model) | 3 max | 0.75 | 0.19 | 0.95 | 0.20 | 0.59 | 0.30 |
+| Bench failures (model) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Code the model picks (model) | | 29 | 28 | 45 | 44 | 22 | 12 |
+
+The datasheet, volgmlp datasheet (doc/datasheet.rst), holds every row
+with its mark and run, the curves of the response, the rejection and the
+trim, and the trim code against temperature. The lowest supply per
+process and temperature is given in volgmlp operating region, and the
+block figures in volgmlp block bench results.
 
 ## 3 Use
 
 The project needs the kit ihp-sg13g2 under `PDK_ROOT`, ngspice, xschem,
-Tcl 8.6, Python 3 with its venv module, and the sign-off command
+Magic, Verilator 5, Tcl 8.6, Python 3 with its venv module, a Python
+with the klayout module in `PYTHON_EXE`, and the sign-off command
 `signoff`. `signoff` is the project's sign-off: the last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -119,7 +133,7 @@ The tests, the test command that CI runs (unit tests of the scripts, then
     make check
 
 The first `make check` or `make test` builds the tests' own Python
-environment in build/venv, with pinned numpy, scipy and pytest from PyPI,
+environment in build/venv, with pinned numpy, scipy, pytest and matplotlib from PyPI,
 so it needs a network connection once. It keeps pip's cache under build/
 and works with an empty HOME. `make check PYTHON=/path/to/python` uses
 another interpreter that already has these packages, and `BASE_PYTHON`
@@ -130,6 +144,12 @@ names the interpreter that builds the environment (default `python3`).
 GDS and the core's LVS netlist under build/. `make core-wiring` prints the
 wiring capacitance of the extracted core by state, and `make core-wells`
 runs the core bench on the extraction with its well junctions added.
+
+`make kit-rules` measures the kit rules LU.b and the wide-metal spacing
+rules on the drawn core with scripts/kit_rules.py, and `make check` runs
+it. `make model` runs the model bench at the three locked corners,
+`make trim-table` at ss, tt and ff from -40 to 125 C, and `make plots`
+draws the datasheet's curves from the runs of `make model`.
 
 `make blocks` runs the block benches at the three locked corners and
 `make crossings` at six corners where process, supply and passives cross,
@@ -150,8 +170,9 @@ operating region.
 | netlist/ | filter core and top level (hand-written SPICE); ladder.param is written by scripts/ladder.tcl |
 | design/ladder.dat | ladder prototype, scaling, and parasitic estimates per node |
 | layout/ | Magic script of the drawn core and the KLayout script of its picture |
-| scripts/ | netlisting, ladder sizing, the trim routine, loop margins, the supply sweep and the core's wiring and wells (Tcl) |
+| scripts/ | netlisting, ladder sizing, the trim routine, loop margins, the supply sweep, the core's wiring and wells and the model's parameters (Tcl), the kit-rule script and the datasheet plots (Python) |
 | benches/ | ngspice decks and command benches, block bench configurations |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest and tcltest suites, test inputs and planted faults |
-| doc/ | design review, design failures, block bench results, the operating region and the slow-corner attempts (doc/attempts) |
+| model/ | real-number SystemVerilog model and its Verilator bench |
+| doc/ | datasheet and its plots, design review, design failures, block bench results, the operating region and the slow-corner attempts (doc/attempts) |
