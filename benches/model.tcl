@@ -9,9 +9,14 @@ source [file join $root scripts model.tcl]
 source [file join $root scripts wiring.tcl]
 source [file join $root benches deck.tcl]
 
-require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_RANGE}
-set range [expr {int(round($env(SIGNOFF_RANGE)))}]
-if {$range ni {0 1}} { fail "range $env(SIGNOFF_RANGE) is neither 0 nor 1" }
+# A row without a range (the bench's failures) runs the block runs and the
+# model's bench, which covers both ranges, but no transistor comparison.
+require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
+set range ""
+if {[info exists env(SIGNOFF_RANGE)] && $env(SIGNOFF_RANGE) ne ""} {
+    set range [expr {int(round($env(SIGNOFF_RANGE)))}]
+    if {$range ni {0 1}} { fail "range $env(SIGNOFF_RANGE) is neither 0 nor 1" }
+}
 set fnominal [dict create 0 1.0e6 1 250.0e3]
 set workdir  $env(SIGNOFF_DIR)
 set states   {V1 I2 V3 I4 V5}
@@ -436,8 +441,15 @@ foreach line [split $bench_output \n] {
 foreach line [split $bench_output \n] {
     if {[string match "check failed:*" $line]} { puts "note: model bench $line" }
 }
-if {![dict exists $model_fc $range] || [dict size [dict get $model_fc $range]] != 64} {
-    fail "the model bench did not report 64 cutoffs in range $range; see $bench_log"
+foreach r {0 1} {
+    if {![dict exists $model_fc $r] || [dict size [dict get $model_fc $r]] != 64} {
+        fail "the model bench did not report 64 cutoffs in range $r; see $bench_log"
+    }
+}
+if {$range eq ""} {
+    puts "note: no range is given, so the transistors are not swept; the runs with a range print fc_match_pct"
+    puts "bench_failures = $failures"
+    exit 0
 }
 
 # The code whose model cutoff lies nearest the nominal cutoff

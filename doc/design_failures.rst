@@ -180,3 +180,13 @@ places a flat cutoff only to 1e-5. The check now asks that the cutoff
 does not fall by more than ten times the bisection's resolution. A code
 that selects the wrong tap moves the cutoff by about 3%, far beyond that,
 and tests/model.test holds such a case.
+
+15 Model bench without a range
+==============================
+
+The first .ci/run with the model bench (commit a0a7e1c) failed the
+model_bench row at all three corners. That row has no range, so signoff
+ran the bench without SIGNOFF_RANGE, and the bench stopped. Without a
+range the bench now runs the block runs and the model's bench, which
+covers both ranges, and prints bench_failures only. The runs with a range
+still sweep the transistors and print fc_match_pct.
