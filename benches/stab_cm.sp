@@ -7,6 +7,10 @@
 .param code  = 29
 .param range = 0
 
+* KLU gives the same return ratios as the default solver in two thirds of
+* the CPU time.
+.option klu
+
 * ----------------------------------------------------------------------------
 * Supply, bias and the shared control lines
 * ----------------------------------------------------------------------------
@@ -28,44 +32,26 @@ xvgn        vsn agnd vgn nb pb vdd 0                vgn_buffer
 cagnd_pin   agnd    0      10p
 
 * ----------------------------------------------------------------------------
-* Common-mode loops: one core per loop, that loop opened at its sense inputs
+* Common-mode loops, each opened at its sense inputs
 * ----------------------------------------------------------------------------
 * Equal sources in both legs inject common mode only. The sense inputs are
-* gates, so voltage injection alone gives the return ratio.
+* gates, so voltage injection alone gives the return ratio. stab.tcl
+* excites one pair per analysis; the others carry no signal and close
+* their loops, so the VG and AGND lines see one core, as in the macro.
 
-xcore1     agnd agnd
-+           c1_v1p c1_v1n c1_i2p c1_i2n c1_v3p c1_v3n c1_i4p c1_i4n c1_v5p c1_v5n
-+           c1_s1p c1_s1n c1_i2p c1_i2n c1_v3p c1_v3n c1_i4p c1_i4n c1_v5p c1_v5n
+xcore       agnd agnd
++           v1p v1n i2p i2n v3p v3n i4p i4n v5p v5n
++           s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n
 +           vgp vgn agnd rh rl vdd 0                volgmlp_core
-vinj1_p     c1_v1p  c1_s1p  dc 0 ac 1
-vinj1_n     c1_v1n  c1_s1n  dc 0 ac 1
+vinj1_p     v1p     s1p    dc 0 ac 0
+vinj1_n     v1n     s1n    dc 0 ac 0
+vinj2_p     i2p     s2p    dc 0 ac 0
+vinj2_n     i2n     s2n    dc 0 ac 0
+vinj3_p     v3p     s3p    dc 0 ac 0
+vinj3_n     v3n     s3n    dc 0 ac 0
+vinj4_p     i4p     s4p    dc 0 ac 0
+vinj4_n     i4n     s4n    dc 0 ac 0
+vinj5_p     v5p     s5p    dc 0 ac 0
+vinj5_n     v5n     s5n    dc 0 ac 0
 
-xcore2     agnd agnd
-+           c2_v1p c2_v1n c2_i2p c2_i2n c2_v3p c2_v3n c2_i4p c2_i4n c2_v5p c2_v5n
-+           c2_v1p c2_v1n c2_s2p c2_s2n c2_v3p c2_v3n c2_i4p c2_i4n c2_v5p c2_v5n
-+           vgp vgn agnd rh rl vdd 0                volgmlp_core
-vinj2_p     c2_i2p  c2_s2p  dc 0 ac 1
-vinj2_n     c2_i2n  c2_s2n  dc 0 ac 1
-
-xcore3     agnd agnd
-+           c3_v1p c3_v1n c3_i2p c3_i2n c3_v3p c3_v3n c3_i4p c3_i4n c3_v5p c3_v5n
-+           c3_v1p c3_v1n c3_i2p c3_i2n c3_s3p c3_s3n c3_i4p c3_i4n c3_v5p c3_v5n
-+           vgp vgn agnd rh rl vdd 0                volgmlp_core
-vinj3_p     c3_v3p  c3_s3p  dc 0 ac 1
-vinj3_n     c3_v3n  c3_s3n  dc 0 ac 1
-
-xcore4     agnd agnd
-+           c4_v1p c4_v1n c4_i2p c4_i2n c4_v3p c4_v3n c4_i4p c4_i4n c4_v5p c4_v5n
-+           c4_v1p c4_v1n c4_i2p c4_i2n c4_v3p c4_v3n c4_s4p c4_s4n c4_v5p c4_v5n
-+           vgp vgn agnd rh rl vdd 0                volgmlp_core
-vinj4_p     c4_i4p  c4_s4p  dc 0 ac 1
-vinj4_n     c4_i4n  c4_s4n  dc 0 ac 1
-
-xcore5     agnd agnd
-+           c5_v1p c5_v1n c5_i2p c5_i2n c5_v3p c5_v3n c5_i4p c5_i4n c5_v5p c5_v5n
-+           c5_v1p c5_v1n c5_i2p c5_i2n c5_v3p c5_v3n c5_i4p c5_i4n c5_s5p c5_s5n
-+           vgp vgn agnd rh rl vdd 0                volgmlp_core
-vinj5_p     c5_v5p  c5_s5p  dc 0 ac 1
-vinj5_n     c5_v5n  c5_s5n  dc 0 ac 1
-
-* The sweep and the return ratio of each loop are added by stab.tcl.
+* The sweeps and the return ratio of each loop are added by stab.tcl.

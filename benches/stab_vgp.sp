@@ -6,6 +6,10 @@
 
 .param vs = 0.3
 
+* Operating points by source stepping alone: at a railed tap gmin stepping
+* fails before source stepping converges, and its warning stops the run.
+.option gminsteps=0
+
 * --------------------------------------------------------------------------
 * Supplies, analog ground and the DAC tap
 * --------------------------------------------------------------------------
@@ -25,11 +29,14 @@ Ibias    vdd      ibias    10u
 Xbias    ibias    nb       pb     vdd   0     bias
 
 * --------------------------------------------------------------------------
-* DAC at both end codes, for the corner's own taps
+* Taps of code 0 and code 63, as voltages for the control section
 * --------------------------------------------------------------------------
 
-Xcode0   0   0   0   0   0   0   agnd vsp_code0  vsn_code0  nb pb vdd 0 dac
-Xcode63  vdd vdd vdd vdd vdd vdd agnd vsp_code63 vsn_code63 nb pb vdd 0 dac
+* stab.tcl finds the corner's own taps in stab_taps.sp and passes them as
+* tap_code0 and tap_code63. The DACs stay out of this deck, since every
+* operating point of the search would solve them again.
+Vcode0   code0    0        {tap_code0}
+Vcode63  code63   0        {tap_code63}
 
 * --------------------------------------------------------------------------
 * Loop broken at the sense diode, in two copies
@@ -79,8 +86,8 @@ let round  = 0
 let vs_rail = 0
 
 op
-let taps[0] = v(vsp_code0) - v(agnd)
-let taps[1] = v(vsp_code63) - v(agnd)
+let taps[0] = v(code0)
+let taps[1] = v(code63)
 let vs_rail = v(vdd) / 2 - 0.1
 
 while index < 2
@@ -118,7 +125,7 @@ while index < 2
 
   * Loop gain
   * A failed measure keeps its old value, so each is preset to fail.
-  ac dec 40 10 100Meg
+  ac dec 40 10 10Meg
   let loop = -v(vgp_forward) * v(xreturn.sense)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)

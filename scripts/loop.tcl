@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide loop 1.0
 
 namespace eval loop {
-    namespace export read_response margins least
+    namespace export read_response margins least latch_margin
 
     variable min_points 20
     variable largest    1.7976931348623157e308
@@ -112,9 +112,15 @@ proc loop::read_response {path} {
 # none when T(0) > 0, and the closed loop's poles in the right half plane
 # are that count less the half turns of 1 + T from DC upward. The phase
 # margin is the least turn of T that brings any unity crossing onto -1,
-# negative for an unstable closed loop. The gain margin is |T(0)| in dB,
-# which for T(0) > 0 is the DC loop gain, since no fall in gain moves the
-# closed loop's real pole there.
+# negative for an unstable closed loop.
+#
+# Two gain margins are returned. Where T(0) < 0, the DC gain margin is
+# 20 log10 |T(0)|: a fall in loop gain by that much brings T(0) onto -1
+# and the closed loop latches. Where T(0) > 0 it is empty, since no fall
+# in gain moves the closed loop's real pole. The gain margin at -180 deg
+# is the least rise in gain that brings a crossing of the negative real
+# axis above DC with |T| < 1 onto -1, and is empty where T makes no such
+# crossing within the sweep.
 proc loop::margins {freqs reals imags} {
     variable pi
     variable dc_slope
@@ -185,14 +191,42 @@ proc loop::margins {freqs reals imags} {
         if {[lindex $crossing 2] == $least} { set unity [lindex $crossing 0] }
     }
 
+    # Crossings of the negative real axis
+    set phase_crossings {}
+    set margin_180 {}
+    for {set i 0} {$i < $last} {incr i} {
+        set j [expr {$i + 1}]
+        set re_i [lindex $reals $i]
+        set re_j [lindex $reals $j]
+        set im_i [lindex $imags $i]
+        set im_j [lindex $imags $j]
+        if {($im_i < 0.0) == ($im_j < 0.0) || $re_i >= 0.0 || $re_j >= 0.0} { continue }
+        set angle_i [expr {atan2(-$im_i, -$re_i)}]
+        set angle_j [expr {atan2(-$im_j, -$re_j)}]
+        set t [expr {$angle_i / ($angle_i - $angle_j)}]
+        set f_i [lindex $freqs $i]
+        set f_j [lindex $freqs $j]
+        set f [expr {$f_i * exp($t * log($f_j / $f_i))}]
+        set gain_i [expr {hypot($re_i, $im_i)}]
+        set gain_j [expr {hypot($re_j, $im_j)}]
+        set gain [expr {exp(log($gain_i) + $t * (log($gain_j) - log($gain_i)))}]
+        lappend phase_crossings [list $f $gain]
+        if {$gain >= 1.0} { continue }
+        set margin [expr {-20.0 * log10($gain)}]
+        if {$margin_180 eq "" || $margin < $margin_180} { set margin_180 $margin }
+    }
+
+    set dc_margin [expr {$dc < 0.0 ? 20.0 * log10(abs($dc)) : ""}]
     return [dict create \
-        dc_return       $dc \
-        gain_margin_db  [expr {20.0 * log10(abs($dc))}] \
-        phase_margin    $phase_margin \
-        unity_hz        $unity \
-        crossings       $crossings \
-        open_poles      $open_poles \
-        closed_poles    $closed_poles]
+        dc_return          $dc \
+        dc_gain_margin_db  $dc_margin \
+        gain_margin_180_db $margin_180 \
+        phase_margin       $phase_margin \
+        unity_hz           $unity \
+        crossings          $crossings \
+        phase_crossings    $phase_crossings \
+        open_poles         $open_poles \
+        closed_poles       $closed_poles]
 }
 
 # ============================================================================
@@ -217,4 +251,26 @@ proc loop::least {pairs} {
         }
     }
     return [list $best_name $best]
+}
+
+# Name and DC gain margin in dB of the loop that latches first, from a list
+# of loop names and DC return ratios. Only loops with T(0) < 0 can latch, so
+# the others are passed over.
+proc loop::latch_margin {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
+        error "loop::latch_margin: '$pairs' is not a list of name value pairs"
+    }
+    set margins {}
+    foreach {name dc} $pairs {
+        if {![finite $dc] || $dc == 0.0} {
+            error "loop::latch_margin: the DC return of $name is '$dc', not a finite non-zero number"
+        }
+        if {$dc < 0.0} {
+            lappend margins $name [expr {20.0 * log10(abs($dc))}]
+        }
+    }
+    if {[llength $margins] == 0} {
+        error "loop::latch_margin: no loop has a negative DC return ratio"
+    }
+    return [least $margins]
 }

@@ -79,11 +79,11 @@ proc rhp_two_pole_margin {gain a b} {
 test margins-1.1 {first-order loop: DC return, gain margin, unity, phase} -body {
     set result [margins 10.0 {1e5}]
     list [format %.4f [dict get $result dc_return]] \
-        [format %.3f [dict get $result gain_margin_db]] \
+        [dict get $result dc_gain_margin_db] \
         [near [dict get $result unity_hz] [expr {1e5 * sqrt(99.0)}] 2e3] \
         [near [dict get $result phase_margin] [expr {180.0 - [degrees [expr {atan(sqrt(99.0))}]]}] 0.05] \
         [dict get $result open_poles] [dict get $result closed_poles]
-} -result {10.0000 20.000 1 1 0 0}
+} -result {10.0000 {} 1 1 0 0}
 
 test margins-1.2 {third-order loop with 17.4 deg of margin} -body {
     set result [margins 5.0 {1e5 1e5 1e5}]
@@ -102,8 +102,8 @@ test margins-1.3 {third-order loop past -180 deg: two closed-loop poles, margin 
 test margins-1.4 {loop gain below one everywhere} -body {
     set result [margins 0.5 {1e5}]
     list [dict get $result phase_margin] [dict get $result closed_poles] \
-        [format %.3f [dict get $result gain_margin_db]] [dict get $result crossings]
-} -result {180.0 0 -6.021 {}}
+        [dict get $result dc_gain_margin_db] [dict get $result crossings]
+} -result {180.0 0 {} {}}
 
 # ============================================================================
 # loop::margins, a right-half-plane pole in the opened loop
@@ -112,7 +112,7 @@ test margins-1.4 {loop gain below one everywhere} -body {
 test margins-2.1 {return of -8 with its pole at 60 kHz} -body {
     set result [margins -8.0 {-6e4}]
     list [format %.4f [dict get $result dc_return]] \
-        [format %.3f [dict get $result gain_margin_db]] \
+        [format %.3f [dict get $result dc_gain_margin_db]] \
         [near [dict get $result unity_hz] [expr {6e4 * sqrt(63.0)}] 1e3] \
         [near [dict get $result phase_margin] [degrees [expr {atan(sqrt(63.0))}]] 0.05] \
         [dict get $result open_poles] [dict get $result closed_poles]
@@ -120,7 +120,7 @@ test margins-2.1 {return of -8 with its pole at 60 kHz} -body {
 
 test margins-2.2 {twice the return: 6 dB more margin, margin from atan(sqrt(255))} -body {
     set result [margins -16.0 {-6e4}]
-    list [format %.3f [dict get $result gain_margin_db]] \
+    list [format %.3f [dict get $result dc_gain_margin_db]] \
         [near [dict get $result phase_margin] [degrees [expr {atan(sqrt(255.0))}]] 0.05]
 } -result {24.082 1}
 
@@ -133,7 +133,7 @@ test margins-2.3 {the sign of the return ratio} -body {
 test margins-2.4 {return of -0.5: the positive feedback wins} -body {
     set result [margins -0.5 {-6e4}]
     list [dict get $result phase_margin] [dict get $result closed_poles] \
-        [format %.3f [dict get $result gain_margin_db]]
+        [format %.3f [dict get $result dc_gain_margin_db]]
 } -result {-180.0 1 -6.021}
 
 test margins-2.5 {a second pole at 600 kHz takes margin away} -body {
@@ -154,6 +154,58 @@ test margins-2.7 {return ratio from the ngspice-format case} -body {
         [near [dict get $result phase_margin] [degrees [expr {atan(sqrt(63.0))}]] 0.05] \
         [dict get $result closed_poles]
 } -result {-8.000 1 0}
+
+# ============================================================================
+# loop::margins, gain margin at -180 deg
+# ============================================================================
+
+# Frequency at which the phase of -gain / ((1 - jf/a)(1 + jf/b)^2) comes back
+# to 180 deg, where atan(f/a) = 2 atan(f/b), and |T| there
+proc rhp_three_pole_crossing {gain a b} {
+    set low $a
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        if {atan($f / $a) > 2.0 * atan($f / $b)} { set low $f } else { set high $f }
+    }
+    set magnitude [expr {abs($gain) / hypot(1.0, $f / $a) / (1.0 + pow($f / $b, 2))}]
+    return [list $f $magnitude]
+}
+
+test margins-4.1 {third-order loop: -180 deg at sqrt(3) times the pole, |T| = 5/8} -body {
+    set result [margins 5.0 {1e5 1e5 1e5}]
+    lassign [lindex [dict get $result phase_crossings] 0] f gain
+    list [near [dict get $result gain_margin_180_db] [expr {20.0 * log10(1.6)}] 0.02] \
+        [near $f [expr {1e5 * sqrt(3.0)}] 500.0] [near $gain 0.625 0.002] \
+        [dict get $result dc_gain_margin_db] [llength [dict get $result phase_crossings]]
+} -result {1 1 1 {} 1}
+
+test margins-4.2 {half the gain: 6.02 dB more margin at -180 deg} -body {
+    set full [dict get [margins 5.0 {1e5 1e5 1e5}] gain_margin_180_db]
+    set half [dict get [margins 2.5 {1e5 1e5 1e5}] gain_margin_180_db]
+    list [near $half [expr {20.0 * log10(3.2)}] 0.02] [near [expr {$half - $full}] 6.021 0.002]
+} -result {1 1}
+
+test margins-4.3 {crossing above unity gives no gain margin at -180 deg} -body {
+    set result [margins 10.0 {1e5 1e5 1e5}]
+    lassign [lindex [dict get $result phase_crossings] 0] f gain
+    list [dict get $result gain_margin_180_db] [near $gain 1.25 0.005]
+} -result {{} 1}
+
+test margins-4.4 {first-order loop never reaches -180 deg} -body {
+    set result [margins 10.0 {1e5}]
+    list [dict get $result gain_margin_180_db] [dict get $result phase_crossings]
+} -result {{} {}}
+
+test margins-4.5 {right-half-plane loop: DC margin and the margin at its -180 deg crossing} -body {
+    set result [margins -8.0 {-6e4 6e5 6e5}]
+    lassign [rhp_three_pole_crossing -8.0 6e4 6e5] f_expected gain_expected
+    lassign [lindex [dict get $result phase_crossings] 0] f gain
+    list [format %.3f [dict get $result dc_gain_margin_db]] \
+        [near [dict get $result gain_margin_180_db] [expr {-20.0 * log10($gain_expected)}] 0.02] \
+        [near $f $f_expected [expr {0.005 * $f_expected}]] [expr {$gain_expected < 1.0}] \
+        [dict get $result closed_poles]
+} -result {18.062 1 1 1 0}
 
 # ============================================================================
 # loop::margins, responses that cannot be judged
@@ -257,6 +309,42 @@ test least-1.5 {value that is not a number} -body {
 
 test least-1.6 {odd list} -body {
     loop::least {v1 14.5 v3}
+} -returnCodes error -match glob -result {*not a list of name value pairs*}
+
+# ============================================================================
+# loop::latch_margin
+# ============================================================================
+
+test latch-1.1 {only loops with T(0) < 0: the v1 loop's smaller return is passed over} -body {
+    lassign [loop::latch_margin {v1 1.5 i2 -8.0 v3 -4.0 v5 2.0}] name value
+    list $name [format %.3f $value]
+} -result {v3 12.041}
+
+test latch-1.2 {the same loops in the other order} -body {
+    lassign [loop::latch_margin {v5 2.0 v3 -4.0 i2 -8.0 v1 1.5}] name value
+    list $name [format %.3f $value]
+} -result {v3 12.041}
+
+test latch-1.3 {return of -1.95 is 5.80 dB, below -1 gives a negative margin} -body {
+    set first [lindex [loop::latch_margin {i2 -1.95 v1 5.27}] 1]
+    set second [lindex [loop::latch_margin {i2 -0.5}] 1]
+    list [format %.3f $first] [format %.3f $second]
+} -result {5.801 -6.021}
+
+test latch-1.4 {no loop with a negative return} -body {
+    loop::latch_margin {v1 5.27 v5 4.0}
+} -returnCodes error -match glob -result {*no loop has a negative DC return*}
+
+test latch-1.5 {return that is not a number} -body {
+    loop::latch_margin {v1 5.27 i2 -1.9x5}
+} -returnCodes error -match glob -result {*DC return of i2 is '-1.9x5'*}
+
+test latch-1.6 {zero return} -body {
+    loop::latch_margin {i2 0.0 v3 -1.7}
+} -returnCodes error -match glob -result {*DC return of i2 is '0.0'*}
+
+test latch-1.7 {odd list} -body {
+    loop::latch_margin {i2 -1.95 v3}
 } -returnCodes error -match glob -result {*not a list of name value pairs*}
 
 cleanupTests
