@@ -17,7 +17,8 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
-        core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean
+        core-wells core-wiring kit-rules model trim-table plots overload steps startup-latch \
+        supply_sweep clean
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -209,6 +210,27 @@ steps: all layout
 	  --corner tt --at range=0,1 -j 2 \
 	  --out build/steps > build/steps.txt 2>&1; \
 	  status=$$?; cat build/steps.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Start-up bench against a latched core, outside sign-off
+# ----------------------------------------------------------------------------
+# The planted bug is applied to a copy of the tracked files. The schematic
+# core is simulated, since the drawn core routes each CMFB's sense gates to
+# its own pair whatever the netlist says. The bench must read the start-up
+# as not settled because a state pair's common mode has left AGND.
+LATCH_DIR := build/startup_latch
+
+startup-latch:
+	rm -rf $(LATCH_DIR)
+	mkdir -p $(LATCH_DIR)/copy
+	git ls-files | tar -cf - -T - | tar -xf - -C $(LATCH_DIR)/copy
+	cd $(LATCH_DIR)/copy && patch -p1 < tests/faults/cmfb_wrong_pair.patch && $(MAKE) all layout
+	cd $(LATCH_DIR)/copy && signoff sim signoff/volgmlp.toml startup --corner tt --at range=0 \
+	  --schematic -j 1 --out build/run > ../startup_latch.txt 2>&1; \
+	  cat ../startup_latch.txt
+	grep -q "row startup, missed" $(LATCH_DIR)/startup_latch.txt
+	grep "wrong final state" $(LATCH_DIR)/copy/build/run/spec/startup/*/run.log
+	grep -q "a state pair's common mode" $(LATCH_DIR)/copy/build/run/spec/startup/*/run.log
 
 # ----------------------------------------------------------------------------
 # Lowest supply per process and temperature, outside sign-off
