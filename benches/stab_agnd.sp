@@ -35,7 +35,7 @@ Csnkj    inject   xsink.ref    1
 .control
 set num_threads=1
 op
-ac dec 50 100 1g
+ac dec 50 100 100meg
 
 * The feedback wire is inside the cell, so no L/C break can be placed.
 * For a unity-gain follower H = T/(1+T), so T = H/(1-H) exactly.

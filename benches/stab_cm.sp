@@ -7,8 +7,8 @@
 .param code  = 29
 .param range = 0
 
-* KLU gives the same return ratios as the default solver in two thirds of
-* the CPU time.
+* KLU gives the default solver's return ratios to within 0.001% in three
+* quarters of its CPU time.
 .option klu
 
 * ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ Cload    load     0       5p
 .control
 set num_threads=1
 op
-ac dec 50 1k 1g
+ac dec 50 1k 100meg
 
 * The feedback wire is inside the cell, so no L/C break can be placed.
 * For a unity-gain follower H = T/(1+T), so T = H/(1-H) exactly.
