@@ -215,22 +215,23 @@ steps: all layout
 # Start-up bench against a latched core, outside sign-off
 # ----------------------------------------------------------------------------
 # The planted bug is applied to a copy of the tracked files. The schematic
-# core is simulated, since the drawn core routes each CMFB's sense gates to
-# its own pair whatever the netlist says. The bench must read the start-up
-# as not settled because a state pair's common mode has left AGND.
+# core is simulated, since the layout script has tracks for each CMFB's own
+# sense pair only and stops on this netlist. The bench must read the
+# start-up as not settled because a state pair's common mode has left AGND.
 LATCH_DIR := build/startup_latch
 
 startup-latch:
 	rm -rf $(LATCH_DIR)
 	mkdir -p $(LATCH_DIR)/copy
 	git ls-files | tar -cf - -T - | tar -xf - -C $(LATCH_DIR)/copy
-	cd $(LATCH_DIR)/copy && patch -p1 < tests/faults/cmfb_wrong_pair.patch && $(MAKE) all layout
+	cd $(LATCH_DIR)/copy && patch -p1 < tests/faults/cmfb_wrong_pair.patch && \
+	  $(MAKE) all build/lvs/volgmlp_core.spice
 	cd $(LATCH_DIR)/copy && signoff sim signoff/volgmlp.toml startup --corner tt --at range=0 \
 	  --schematic -j 1 --out build/run > ../startup_latch.txt 2>&1; \
 	  cat ../startup_latch.txt
 	grep -q "row startup, missed" $(LATCH_DIR)/startup_latch.txt
 	grep "wrong final state" $(LATCH_DIR)/copy/build/run/spec/startup/*/run.log
-	grep -q "a state pair's common mode" $(LATCH_DIR)/copy/build/run/spec/startup/*/run.log
+	grep -q -E "(V1|I2|V3|I4|V5) common mode" $(LATCH_DIR)/copy/build/run/spec/startup/*/run.log
 
 # ----------------------------------------------------------------------------
 # Lowest supply per process and temperature, outside sign-off

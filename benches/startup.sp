@@ -47,18 +47,17 @@ let vgp_demand = vector(2) * 0
 let vgn_demand = vector(2) * 0
 let run        = 0
 
-* Each run lasts 100 us. Every start settles within 15 us at every corner
-* and range, and the slowest pole of the ladder (range 1, a time constant
-* of 9.4 us at the nominal cutoff and about 25 us at ss_cold, where the
-* cutoff is 62% low) has three time constants or more left before the
-* drift window from 80 to 100 us. Steps may grow to 250 ns, but the step
-* argument stays at 50 ns: at 200 ns the supply-ramp run stops at its
-* first time point.
+* Each run lasts 40 us. Every start settles within 15 us at every corner
+* and range, and a core that latches has its state pairs at the rails by
+* then, so the last 10 us only show that nothing still moves. The slow
+* differential poles of the ladder are not excited, since the inputs carry
+* no difference. Steps may grow to 250 ns, but the step argument stays at
+* 50 ns: at 200 ns the supply-ramp run stops at its first time point.
 while run < 2
   if run eq 0
     * Supply ramp from zero, every node at VSS
     set start_name = "supply ramp"
-    tran 50n 100u 0 250n uic
+    tran 50n 40u 0 250n uic
   else
     * Full supply, state nodes released from VDD. The circuit is the one
     * of the first run, with no shunt beyond the configuration's own.
@@ -66,20 +65,20 @@ while run < 2
     alterparam start=1
     alterparam ramp_time=0
     reset
-    tran 50n 100u 0 250n
+    tran 50n 40u 0 250n
   end
 
   * Settling against the final value
   * A failed measure keeps its old value, so each is preset to a value that
-  * fails: 1 s of settling and outputs 1 kV off at 80 us.
+  * fails: 1 s of settling and outputs 1 kV off at 30 us.
   let last = length(v(outp)) - 1
   let last_out = 1
   let late_p = 1e3
   let late_n = 1e3
   let error = abs(v(outp) - v(outp)[last]) + abs(v(outn) - v(outn)[last])
   meas tran last_out when error=0.01 cross=last
-  meas tran late_p find v(outp) at=80u
-  meas tran late_n find v(outn) at=80u
+  meas tran late_p find v(outp) at=30u
+  meas tran late_n find v(outn) at=30u
   let settle[run] = last_out
   let drift[run] = abs(late_p - v(outp)[last]) + abs(late_n - v(outn)[last])
 
@@ -107,7 +106,6 @@ while run < 2
   let vgn_demand[run] = vgn_ask
   let cm_mv    = 1000 * cm_end
   let diff_mv  = 1000 * diff_end
-  let state_mv = 1000 * state_worst
   let vgp_mv   = 1000 * vgp_end
   let vgn_mv   = 1000 * vgn_end
 
@@ -122,8 +120,29 @@ while run < 2
     echo "wrong final state, $start_name: output common mode $&cm_mv mV from AGND, bound 50 mV"
     let wrong[run] = 1
   end
-  if state_worst > cm_bound
-    echo "wrong final state, $start_name: a state pair's common mode $&state_mv mV from AGND, bound 50 mV"
+  if abs(state_end[0]) > cm_bound
+    let state_mv = 1000 * state_end[0]
+    echo "wrong final state, $start_name: V1 common mode $&state_mv mV from AGND, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if abs(state_end[1]) > cm_bound
+    let state_mv = 1000 * state_end[1]
+    echo "wrong final state, $start_name: I2 common mode $&state_mv mV from AGND, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if abs(state_end[2]) > cm_bound
+    let state_mv = 1000 * state_end[2]
+    echo "wrong final state, $start_name: V3 common mode $&state_mv mV from AGND, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if abs(state_end[3]) > cm_bound
+    let state_mv = 1000 * state_end[3]
+    echo "wrong final state, $start_name: I4 common mode $&state_mv mV from AGND, bound 50 mV"
+    let wrong[run] = 1
+  end
+  if abs(state_end[4]) > cm_bound
+    let state_mv = 1000 * state_end[4]
+    echo "wrong final state, $start_name: V5 common mode $&state_mv mV from AGND, bound 50 mV"
     let wrong[run] = 1
   end
   if vgp_end < rail_bound
@@ -176,7 +195,7 @@ print vgp_demand_ramp_mv vgp_demand_high_mv vgn_demand_ramp_mv vgn_demand_high_m
 let settle_us = vecmax(settle) * 1e6
 let drift_mv  = vecmax(drift) * 1e3
 if drift_mv > 2
-  echo "settle_us reads 1e6: the outputs still move $&drift_mv mV after 80 us"
+  echo "settle_us reads 1e6: the outputs still move $&drift_mv mV after 30 us"
   let settle_us = 1e6
 end
 if vecmax(wrong) > 0
