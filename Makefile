@@ -7,6 +7,10 @@ CELLS   := gm_cell cmfb cap_bank cap_bridge range_driver bias agnd_buffer \
 CONFIG  := signoff/volgmlp.toml
 CORNERS := tt ss_cold ff_hot
 
+# xschem's and KLayout's kit scripts pick their kit by PDK, which the
+# machine may set to another kit.
+export PDK := ihp-sg13g2
+
 # The tests run in a virtual environment of their own unless PYTHON names
 # another interpreter.
 VENV        := build/venv
@@ -16,10 +20,14 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
+.PHONY: all tools netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
         core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean
 
 all: netlist build/ladder.param build/dac.sch
+
+# Versions of the tools and the kit; stops on a missing one
+tools:
+	PYTHON_EXE=$(PYTHON_EXE) bash scripts/tools.sh
 
 # ----------------------------------------------------------------------------
 # Generated views
@@ -115,21 +123,22 @@ test: all $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 	tclsh tests/all.tcl
 
 # Every configuration in signoff/ is run whole; the last line of each run
-# is its verdict.
-signoff: all layout build/wells/volgmlp_core.spice
+# is its verdict, and the line after it the run's CPU time.
+signoff: tools all layout build/wells/volgmlp_core.spice
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  bash scripts/cpu_time.sh "signoff run $$config" signoff run $$config || exit 1; \
 	done
 
-check: test kit-rules signoff
+check: tools test kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Typical-corner runs of the main function
 # ----------------------------------------------------------------------------
-main: all layout
-	signoff sim $(CONFIG) trim --corner tt
-	signoff sim $(CONFIG) reject --corner tt
+# Four runs, each printed as it ends, then the rows
+main: tools all layout
+	@echo "main: trim and rejection at tt in ranges 0 and 1, four runs of about a minute to three"
+	signoff sim benches/main.toml trim reject -j 4 --out build/main
 
 # ----------------------------------------------------------------------------
 # Model from block runs at the three corners, with its transistor comparison

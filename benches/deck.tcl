@@ -81,8 +81,23 @@ proc deck_head {title files params} {
     return $text
 }
 
-# Runs a deck in the run folder and returns what ngspice printed
+# Runs a deck in the run folder and returns what ngspice printed. KLU
+# misses some operating points that the default solver finds, so a deck
+# with "option klu" whose operating point fails runs again without it.
 proc run_deck {name text} {
+    global env
+    set output [deck_output $name $text]
+    if {[string match "*\noption klu\n*" $text] && [regexp $session::op_failure $output]} {
+        set output [deck_output $name [string map {"\noption klu\n" "\n"} $text]]
+    }
+    set log [file join $env(SIGNOFF_DIR) $name.log]
+    if {[regexp -line $session::error_line $output line]} {
+        fail "ngspice reported '$line' in $name; see $log"
+    }
+    return $output
+}
+
+proc deck_output {name text} {
     global env
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set log  [file join $env(SIGNOFF_DIR) $name.log]
@@ -95,9 +110,6 @@ proc run_deck {name text} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    if {[regexp -line {^.*(Error|error:|ERROR|failed|Timestep too small).*$} $output line]} {
-        fail "ngspice reported '$line' in $name; see $log"
-    }
     return $output
 }
 
@@ -110,4 +122,77 @@ proc printed {output name} {
         fail "$name is '$value', not a number"
     }
     return $value
+}
+
+# ----------------------------------------------------------------------------
+# Interactive ngspice session
+# ----------------------------------------------------------------------------
+# A trim search runs its AC sweeps in one ngspice process, which loads the
+# kit's models and parses the circuit once. The pins are then set by
+# altering the DC values of their sources, which the operating point uses.
+# Each step ends with an echoed marker, which tells where its output stops.
+namespace eval session {
+    variable channel    ""
+    variable log        ""
+    variable steps      0
+    variable op_failure {stepping failed|Transient op failed|operating point could not be simulated}
+    variable error_line {^.*(Error|error:|ERROR|failed|Timestep too small).*$}
+}
+
+proc session_open {name text} {
+    global env
+    set deck [file join $env(SIGNOFF_DIR) $name.cir]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    set session::log [open [file join $env(SIGNOFF_DIR) $name.log] w]
+    set session::channel [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $session::channel -buffering line
+    session_run "set num_threads=1\nset wr_singlescale\noption klu"
+}
+
+# Runs commands and returns what ngspice printed for them. A step whose
+# operating point fails under KLU runs again under the default solver.
+proc session_run {commands} {
+    set output [session_step $commands]
+    if {[regexp $session::op_failure $output]} {
+        set output [session_step "option sparse\n$commands\noption klu"]
+    }
+    if {[regexp -line $session::error_line $output line]} {
+        fail "ngspice reported '$line' in the session"
+    }
+    return $output
+}
+
+proc session_step {commands} {
+    set channel $session::channel
+    if {$channel eq ""} { fail "no ngspice session is open" }
+    set marker "step_done_[incr session::steps]"
+    if {[catch {
+        puts $channel $commands
+        puts $channel "echo $marker"
+    } message]} {
+        fail "ngspice session ended early ($message)"
+    }
+    set output ""
+    while {1} {
+        if {[gets $channel line] < 0} {
+            fail "ngspice session ended before '$marker'; see its log"
+        }
+        puts $session::log $line
+        if {$line eq $marker} { break }
+        append output $line\n
+    }
+    flush $session::log
+    return $output
+}
+
+proc session_close {} {
+    if {$session::channel eq ""} { return }
+    catch {puts $session::channel quit}
+    if {[catch {close $session::channel} message]} {
+        puts $session::log "closing: $message"
+    }
+    close $session::log
+    set session::channel ""
 }

@@ -42,55 +42,119 @@ if {[dict exists $stimulus cm_ripple_amp]} {
 # ----------------------------------------------------------------------------
 set macro {netlist/ladder.param netlist/volgmlp_core.spice
            netlist/volgmlp.spice benches/fixture.spice}
+set vdd       $env(SIGNOFF_VDD)
+set prototype [trim::read_prototype [file join $root design ladder.dat]]
 
-# One AC sweep at a code, returned as {freqs gains_db}; each sweep runs
-# once. Sweep the whole span from fc/100 to 60 fc in one analysis at the
-# given density, because each analysis recomputes the operating point,
-# which takes longer than a thousand points a decade. A supply other than
-# the corner's own is given as the third argument.
-proc sweep {code {density 1000} {supply ""}} {
-    global range fnominal workdir macro stimulus
-    set name ac_code${code}_d$density
-    set params [dict merge $stimulus [dict create code $code range $range ac_in 1]]
-    if {$supply ne ""} {
-        append name _vdd$supply
-        dict set params vdd $supply
-    }
+# Every sweep of the search and the final sweep run in one ngspice session
+set text [deck_head "volgmlp AC sweeps" $macro \
+    [dict merge $stimulus [dict create code 0 range $range ac_in 1]]]
+session_open session "$text.end\n"
+
+# Sweep points lie on one grid of 250 points a decade from fc/100 (the
+# final sweep doubles it), so a window holds the very points of the whole
+# span and gives the same cutoff. ngspice spaces floor(decades x density)
+# steps evenly from start to stop, so on_grid puts every stop on the grid,
+# a hair above it.
+set grid_start [expr {$fnominal / 100.0}]
+set grid_stop  [expr {$fnominal * 60.0}]
+
+proc grid_point {fraction} {
+    global fnominal grid_start
+    set steps [expr {round(250.0 * log10($fraction * $fnominal / $grid_start))}]
+    return [expr {$grid_start * pow(10.0, $steps / 250.0)}]
+}
+
+proc on_grid {low high density} {
+    set steps [expr {round($density * log10($high / $low))}]
+    return [expr {$low * pow(10.0, ($steps + 1e-6) / $density)}]
+}
+
+# One AC sweep at a code and range, returned as {freqs gains}
+proc sweep {name code sweep_range density low high} {
+    global vdd workdir
     set path [file join $workdir $name.txt]
-    if {![file exists $path]} {
-        set text [deck_head "volgmlp AC sweep, $name" $macro $params]
-        append text ".control\n"
-        append text "set num_threads=1\n"
-        append text "set wr_singlescale\n"
-        append text "ac dec $density [expr {$fnominal / 100.0}] [expr {$fnominal * 60.0}]\n"
-        append text "wrdata $path vdb(outp,outn)\n"
-        append text ".endc\n.end\n"
-        run_deck $name $text
+    set commands ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append commands "alter vtrim$bit dc=[expr {$vdd * (($code >> $bit) & 1)}]\n"
     }
+    append commands "alter vrange dc=[expr {$vdd * $sweep_range}]\n"
+    append commands "ac dec $density $low [on_grid $low $high $density]\n"
+    append commands "wrdata $path vdb(outp,outn)\n"
+    append commands "destroy all"
+    session_run $commands
     return [trim::read_sweep $path]
 }
 
-# The search reads the cutoff at a quarter of the final density, which
-# places it within 0.05%.
+# Whole span of a range, fc/100 to 60 fc of that range's nominal cutoff
+proc whole_sweep {code sweep_range density} {
+    global range grid_start grid_stop
+    set scale [expr {$sweep_range == $range ? 1.0 : ($sweep_range == 0 ? 4.0 : 0.25)}]
+    sweep ac_range${sweep_range}_code${code}_d$density $code $sweep_range $density \
+        [expr {$grid_start * $scale}] [expr {$grid_stop * $scale}]
+}
+
+# The search sweeps the whole span at the end codes, which gives the DC
+# gain there. Other codes sweep only from fc/6 to 3 fc, against the DC gain
+# interpolated between the ends by code. Across the codes the DC gain moves
+# by less than 0.1 dB, and 0.01 dB of reference error moves the cutoff by
+# about 0.01%. A window without the cutoff falls back to the whole span.
+set searched [dict create]
+set dc_gain  [dict create]
+
 proc cutoff {code} {
-    global fnominal
-    lassign [sweep $code 250] freqs gains
+    global fnominal range searched dc_gain
+    if {[dict size $dc_gain] == 2 && ![dict exists $dc_gain $code]} {
+        lassign [lsort -integer [dict keys $dc_gain]] low high
+        set share [expr {double($code - $low) / ($high - $low)}]
+        set reference [expr {[dict get $dc_gain $low] + $share * ([dict get $dc_gain $high] - [dict get $dc_gain $low])}]
+        lassign [sweep ac_window_code$code $code $range 250 [grid_point [expr {1.0 / 6.0}]] [grid_point 3.0]] freqs gains
+        if {![catch {trim::crossing $freqs $gains [expr {$reference - 1.0}]} fc]} {
+            dict set searched $code [list $freqs $gains]
+            return $fc
+        }
+    }
+    lassign [whole_sweep $code $range 250] freqs gains
+    dict set searched $code [list $freqs $gains]
+    if {[dict size $dc_gain] < 2} {
+        dict set dc_gain $code [lindex $gains 0]
+    }
     return [dict get [trim::measure $freqs $gains $fnominal] fc]
+}
+
+# Sweep of a deck of its own, for a supply other than the corner's
+proc deck_sweep {code supply} {
+    global range fnominal workdir macro stimulus grid_start grid_stop
+    set name ac_code${code}_vdd$supply
+    set params [dict merge $stimulus [dict create code $code range $range ac_in 1 vdd $supply]]
+    set path [file join $workdir $name.txt]
+    set text [deck_head "volgmlp AC sweep, $name" $macro $params]
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "option klu\n"
+    append text "ac dec 500 $grid_start [on_grid $grid_start $grid_stop 500]\n"
+    append text "wrdata $path vdb(outp,outn)\n"
+    append text ".endc\n.end\n"
+    run_deck $name $text
+    return [trim::read_sweep $path]
 }
 
 # ----------------------------------------------------------------------------
 # Ripple rejection
 # ----------------------------------------------------------------------------
-# The ripple tone at 2 fc is the 10th harmonic of the fc/5 signal tone.
-# Six signal periods are run because the slowest pole's transient has
-# fallen by about 90 dB when fourier reads the last one. With
+# The ripple tone at 2 fc is the 10th harmonic of the fc/5 signal tone,
+# so the last signal period holds whole periods of both. Four signal
+# periods are run, as for THD: the slowest pole (Q 7.4 near fc) has
+# decayed by about 55 dB when fourier reads the last one, and a run of six
+# periods reads within 0.02 dB. Transients keep the default solver, since
+# KLU runs them several times slower here. With
 # states set, the mean input and state common modes against AGND over the
 # last signal period are printed too, and the largest state excursion.
 proc rejection {code states} {
     global range fnominal macro stimulus
     set tone   [expr {$fnominal / 5.0}]
     set period [expr {1.0 / $tone}]
-    set stop   [expr {6.0 * $period}]
+    set stop   [expr {4.0 * $period}]
     set text [deck_head "volgmlp rejection, code $code" $macro [dict merge $stimulus [dict create \
         code $code range $range tone1_amp 0.1 tone1_freq $tone \
         tone2_amp 0.1 tone2_freq [expr {10.0 * $tone}]]]]
@@ -151,45 +215,67 @@ if {[dict exists $found flat] && [dict get $found flat]} {
 # ----------------------------------------------------------------------------
 # Final figures
 # ----------------------------------------------------------------------------
+# Cutoff, ripple, attenuation and zeros of one whole sweep
+proc figures {freqs gains fnominal} {
+    set result [trim::measure $freqs $gains $fnominal]
+    lassign [trim::notches $freqs $gains [dict get $result fc]] notch_1 notch_2
+    dict set result notch_1_fc $notch_1
+    dict set result notch_2_fc $notch_2
+    return $result
+}
+
+# Every other point of a sweep
+proc halved {values} {
+    set result {}
+    foreach {kept skipped} $values { lappend result $kept }
+    return $result
+}
+
 switch -- $mode {
     trim {
-        lassign [sweep $code] freqs gains
-        set figures [trim::measure $freqs $gains $fnominal]
-        lassign [trim::notches $freqs $gains [dict get $figures fc]] notch_1 notch_2
-        dict set figures notch_1_fc $notch_1
-        dict set figures notch_2_fc $notch_2
+        lassign [whole_sweep $code $range 500] freqs gains
+        set final [figures $freqs $gains $fnominal]
+        set detail [trim::passband $freqs $gains [dict get $final fc] $prototype]
         foreach name {fc_err_pct ripple_db atten_db notch_1_fc notch_2_fc} {
-            puts [format "%s = %.4f" $name [dict get $figures $name]]
+            puts [format "%s = %.4f" $name [dict get $final $name]]
         }
+        puts [format "passband_dev_db = %.4f" [dict get $detail deviation_db]]
+        puts [format "ripple_fc_db = %.4f" [dict get $detail ripple_fc_db]]
 
-        # The same figures from a sweep of twice the density
-        lassign [sweep $code 2000] freqs gains
-        set doubled [trim::measure $freqs $gains $fnominal]
-        lassign [trim::notches $freqs $gains [dict get $doubled fc]] notch_1 notch_2
-        dict set doubled notch_1_fc $notch_1
-        dict set doubled notch_2_fc $notch_2
+        # The same figures from the sweep's every other point, which is
+        # the final sweep at half its density
+        set coarse [figures [halved $freqs] [halved $gains] $fnominal]
         set shift_db 0.0
         foreach name {ripple_db atten_db} {
-            set shift_db [expr {max($shift_db, abs([dict get $doubled $name] - [dict get $figures $name]))}]
+            set shift_db [expr {max($shift_db, abs([dict get $coarse $name] - [dict get $final $name]))}]
         }
-        set shift_pct [expr {abs([dict get $doubled fc_err_pct] - [dict get $figures fc_err_pct])}]
+        set shift_pct [expr {abs([dict get $coarse fc_err_pct] - [dict get $final fc_err_pct])}]
         foreach name {notch_1_fc notch_2_fc} {
-            set shift_pct [expr {max($shift_pct, 100.0 * abs([dict get $doubled $name] / [dict get $figures $name] - 1.0))}]
+            set shift_pct [expr {max($shift_pct, 100.0 * abs([dict get $coarse $name] / [dict get $final $name] - 1.0))}]
         }
         puts [format "density_shift_db = %.4f" $shift_db]
         puts [format "density_shift_pct = %.4f" $shift_pct]
+
+        # Range 1 at the code that trims range 0
+        if {$range == 0} {
+            lassign [whole_sweep $code 1 500] freqs gains
+            set other [trim::measure $freqs $gains 250.0e3]
+            puts [format "fc_err_range1_pct = %.4f" [dict get $other fc_err_pct]]
+            puts [format "range_ratio_pct = %.4f" \
+                [expr {[dict get $other fc_err_pct] - [dict get $final fc_err_pct]}]]
+        }
     }
     thd {
         # Input scaled by the AC gain at fc/5, for 0.4 Vpp differential out
         set tone [expr {$fnominal / 5.0}]
         set period [expr {1.0 / $tone}]
-        lassign [sweep $code] freqs gains
+        lassign [dict get $searched $code] freqs gains
         set amplitude [expr {0.2 / pow(10.0, [trim::gain_at $freqs $gains $tone] / 20.0)}]
         set text [deck_head "volgmlp THD, code $code" $macro [dict merge $stimulus [dict create \
             code $code range $range tone1_amp $amplitude tone1_freq $tone]]]
         append text ".control\n"
         append text "set num_threads=1\n"
-        append text "tran [expr {$period / 400.0}] [expr {6.0 * $period}] 0 [expr {$period / 400.0}]\n"
+        append text "tran [expr {$period / 400.0}] [expr {4.0 * $period}] 0 [expr {$period / 400.0}]\n"
         append text "fourier $tone v(outp,outn)\n"
         append text "let spectrum = fourier11\n"
         append text "let harmonics = sqrt(spectrum\[1\]\[2\]^2 + spectrum\[1\]\[3\]^2 + spectrum\[1\]\[4\]^2 + spectrum\[1\]\[5\]^2 + spectrum\[1\]\[6\]^2 + spectrum\[1\]\[7\]^2 + spectrum\[1\]\[8\]^2 + spectrum\[1\]\[9\]^2)\n"
@@ -211,7 +297,7 @@ switch -- $mode {
         # the corner's own supply is kept while the supply moves.
         set worst 0.0
         foreach supply {3.0 3.3 3.6} {
-            lassign [sweep $code 1000 $supply] freqs gains
+            lassign [deck_sweep $code $supply] freqs gains
             set error [dict get [trim::measure $freqs $gains $fnominal] fc_err_pct]
             puts [format "fc_err_pct_%sv = %.4f" [string map {. p} $supply] $error]
             if {abs($error) > abs($worst)} {
@@ -221,7 +307,7 @@ switch -- $mode {
         puts [format "fc_supply_err_pct = %.4f" $worst]
     }
     overload {
-        lassign [sweep $code] freqs gains
+        lassign [whole_sweep $code $range 500] freqs gains
         set figures [trim::measure $freqs $gains $fnominal]
         foreach name {fc_err_pct ripple_db atten_db dc_db} {
             puts [format "%s = %.4f" $name [dict get $figures $name]]
@@ -233,3 +319,5 @@ switch -- $mode {
         }
     }
 }
+
+session_close

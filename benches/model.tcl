@@ -395,6 +395,9 @@ foreach r {0 1} {
     }
     lassign $best error code sections fc
     dict set sections g_ref  [lindex $gm_code $code]
+
+    # The differential offset is not modelled. It comes from mismatch, so
+    # its mean is nil and only the offset run's sigma describes it.
     dict set sections offset 0.0
     dict set ranges $r $sections
     puts [format "model_reference_code_%d = %d" $r $code]

@@ -8,9 +8,9 @@ T {gm_cell -- Park-Schaumann linear transconductance element} 0 -520 0 0 0.5 0.5
 T {Each nMOS sits in its own isolated p-well. The well, its isolation ring
 and the pMOS n-well of a composite are all tied to the composite's
 source, so no device sees body effect (0.44 V on the upper nMOS otherwise).} 0 -470 0 0 0.25 0.25 {}
-T {k_eff 18.2 uA/V2 per composite: gm 18.2 uS at 0.25 V overdrive, 1.1 uA} 400 -330 0 0 0.25 0.25 {}
+T {k_eff 44 uA/V2 per composite: gm 22 uS at 0.25 V overdrive, 2.75 uA} 400 -330 0 0 0.25 0.25 {}
 T {L = 3 um for gm ro above 300 at 1.1 uA} 400 -300 0 0 0.25 0.25 {}
-T {nMOS W/L 1.73 and pMOS W/L 5.6 give kn = kp} 400 -270 0 0 0.25 0.25 {}
+T {nMOS W/L 2.1 and pMOS W/L 6.8 give kn = kp = 88 uA/V2} 400 -270 0 0 0.25 0.25 {}
 T {XWELL estimates the well and isolation junctions
 that the layout puts on each source node. CBAL adds
 the rest, so that the source node balances the pMOS

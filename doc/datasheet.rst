@@ -244,7 +244,7 @@ The following figures are extracted, at tt.
    * - Output offset sigma (mV)
      - 8 max
      - 5.59
-     - 30 fixed-seed mismatch samples, transient
+     - 30 fixed-seed mismatch samples, operating point
    * - Output noise, 1 kHz to 2 fc (uVrms)
      - 300 max
      - 162 and 91.2
@@ -398,7 +398,10 @@ pair and the upper zero, the biquad with the high-Q pair and the lower
 zero, and the real pole, each scaled to unity at DC, then the DC gain.
 Every pole and zero frequency scales with the gm that TRIM selects, taken
 from a table of 64 codes, and RANGE switches the whole set. The output
-common mode is AGND plus the output buffer's offset.
+common mode is AGND plus the output buffer's offset. The differential
+offset is not modelled. It comes from mismatch, so its mean is nil and
+its sigma is the one of section 4.4, which a deterministic model cannot
+carry.
 
 The parameters of a corner come from block runs of that corner only.
 benches/model.tcl runs the DAC taps against code and each VG buffer

@@ -299,10 +299,33 @@ proc trim::search {evaluate fnominal lo hi} {
         return [dict create code $hi fc $f_hi evaluations [dict size $cache] clipped 1]
     }
 
-    # Bisection holding fc(below) < fnominal <= fc(above); on a flat top
-    # it moves below the top, to the rising part.
+    # First guess where the cutoff, log-linear in the code between the
+    # ends, meets the nominal, then its neighbour on the nominal's side.
+    # The DAC's taps are geometric, so the bracket is then often one code.
     set below $lo
     set above $hi
+    if {$above - $below > 1} {
+        set share [expr {log($fnominal / $f_lo) / log($f_hi / $f_lo)}]
+        set guess [expr {$below + int(round($share * ($above - $below)))}]
+        set guess [expr {min(max($guess, $below + 1), $above - 1)}]
+        if {[evaluate_code $evaluate $guess cache $fnominal] < $fnominal} {
+            set below $guess
+            set neighbour [expr {$guess + 1}]
+        } else {
+            set above $guess
+            set neighbour [expr {$guess - 1}]
+        }
+        if {$neighbour > $below && $neighbour < $above} {
+            if {[evaluate_code $evaluate $neighbour cache $fnominal] < $fnominal} {
+                set below $neighbour
+            } else {
+                set above $neighbour
+            }
+        }
+    }
+
+    # Bisection holding fc(below) < fnominal <= fc(above); on a flat top
+    # it moves below the top, to the rising part.
     while {$above - $below > 1} {
         set middle [expr {($below + $above) / 2}]
         if {[evaluate_code $evaluate $middle cache $fnominal] < $fnominal} {
@@ -327,4 +350,141 @@ proc trim::search {evaluate fnominal lo hi} {
         dict set result flat_top $lowest
     }
     return $result
+}
+
+# ============================================================================
+# Cutoff within a window
+# ============================================================================
+
+# Last fall through a level, for a sweep that covers only the stretch
+# around the cutoff. The sweep must end at least 20 dB below the level, so
+# that a dip of the passband ripple is never taken for the cutoff.
+proc trim::crossing {freqs gains level} {
+    check_sweep trim::crossing $freqs $gains
+    if {![finite $level]} {
+        error "trim::crossing: level '$level' is not a number"
+    }
+    if {[lindex $gains end] > $level - 20.0} {
+        error "trim::crossing: the sweep ends at [lindex $gains end] dB, not in the stopband below $level dB"
+    }
+    set found {}
+    set last [expr {[llength $freqs] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set g0 [lindex $gains $i]
+        set g1 [lindex $gains [expr {$i + 1}]]
+        if {$g0 >= $level && $g1 < $level} {
+            set f0 [lindex $freqs $i]
+            set f1 [lindex $freqs [expr {$i + 1}]]
+            set t  [expr {($g0 - $level) / ($g0 - $g1)}]
+            set found [expr {$f0 * exp($t * log($f1 / $f0))}]
+        }
+    }
+    if {$found eq ""} {
+        error "trim::crossing: the gain never falls through $level dB"
+    }
+    return $found
+}
+
+# ============================================================================
+# Prototype passband
+# ============================================================================
+
+# Normalised elements of the pi ladder from a "key value" file; other keys
+# are skipped.
+proc trim::read_prototype {path} {
+    if {![file readable $path]} {
+        error "trim::read_prototype: cannot read $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set elements [dict create]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [regsub {#.*$} $line ""]]
+        lassign $fields key value
+        if {$key ni {c1 l2 c2 c3 l4 c4 c5}} { continue }
+        if {[llength $fields] != 2 || ![finite $value] || $value <= 0} {
+            error "trim::read_prototype: $path gives '[string trim $line]' for $key"
+        }
+        if {[dict exists $elements $key]} {
+            error "trim::read_prototype: $path gives $key twice"
+        }
+        dict set elements $key [expr {double($value)}]
+    }
+    foreach key {c1 l2 c2 c3 l4 c4 c5} {
+        if {![dict exists $elements $key]} {
+            error "trim::read_prototype: $path lacks $key"
+        }
+    }
+    return $elements
+}
+
+# Gain of the doubly terminated ladder (1 ohm at both ends) at the
+# normalised frequency w, in dB relative to its DC gain of one half. The
+# node equations of V1, V3 and V5 are solved by Cramer's rule.
+proc trim::prototype_db {elements w} {
+    dict with elements {}
+    set y2 [expr {$w * $c2 - 1.0 / ($w * $l2)}]
+    set y4 [expr {$w * $c4 - 1.0 / ($w * $l4)}]
+
+    # Admittance matrix, each entry {real imaginary}
+    set a11 [list 1.0 [expr {$w * $c1 + $y2}]]
+    set a12 [list 0.0 [expr {-$y2}]]
+    set a22 [list 0.0 [expr {$w * $c3 + $y2 + $y4}]]
+    set a23 [list 0.0 [expr {-$y4}]]
+    set a33 [list 1.0 [expr {$w * $c5 + $y4}]]
+
+    # V5 = det(A with the source column in place of column 3) / det(A)
+    set determinant [csub [cmul $a11 [csub [cmul $a22 $a33] [cmul $a23 $a23]]] \
+                          [cmul $a12 [cmul $a12 $a33]]]
+    set numerator   [cmul $a12 $a23]
+    lassign [cdiv $numerator $determinant] real imaginary
+    return [expr {20.0 * log10(2.0 * hypot($real, $imaginary))}]
+}
+
+proc trim::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc trim::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc trim::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
+}
+
+# Largest deviation of the measured passband from the prototype scaled to
+# the measured cutoff, from 0.01 fc (or the sweep's first point) up to fc,
+# both taken relative to their DC gain; and the ripple up to fc.
+proc trim::passband {freqs gains fc elements} {
+    check_sweep trim::passband $freqs $gains
+    if {![finite $fc] || $fc <= 0} {
+        error "trim::passband: cutoff '$fc' is not a positive number"
+    }
+    if {[lindex $freqs end] < $fc} {
+        error "trim::passband: the sweep ends below the cutoff"
+    }
+    set dc [lindex $gains 0]
+    set low [expr {max(0.01 * $fc, [lindex $freqs 0])}]
+    set points [list [list $low [gain_at $freqs $gains $low]] [list $fc [gain_at $freqs $gains $fc]]]
+    foreach f $freqs g $gains {
+        if {$f > $low && $f < $fc} { lappend points [list $f $g] }
+    }
+    set deviation 0.0
+    set passband {}
+    foreach point $points {
+        lassign $point f g
+        set relative [expr {$g - $dc}]
+        lappend passband $relative
+        set difference [expr {abs($relative - [prototype_db $elements [expr {$f / $fc}]])}]
+        set deviation [expr {max($deviation, $difference)}]
+    }
+    set ripple [expr {[tcl::mathfunc::max {*}$passband] - [tcl::mathfunc::min {*}$passband]}]
+    return [dict create deviation_db $deviation ripple_fc_db $ripple]
 }

@@ -308,8 +308,20 @@ test search-1.6 {evaluations counted once per code} -body {
     set ::calls {}
     set result [trim::search [list counted $dac] 1e6 0 63]
     list [dict get $result evaluations] [llength $::calls] \
-        [llength [lsort -unique $::calls]] [expr {[llength $::calls] <= 8}]
-} -result {8 8 8 1}
+        [llength [lsort -unique $::calls]]
+} -result {4 4 4}
+
+test search-1.8 {geometric taps: the ends, the guess and its neighbour} -body {
+    set ::calls {}
+    trim::search [list counted $dac] 1e6 0 63
+    set ::calls
+} -result {0 63 8 7}
+
+test search-1.9 {guess far off: bisection finds the nearest code} -body {
+    set response {linear 0.5e6 1e3}
+    set result [trim::search [list glitch 63 5e6 $response] 0.53e6 0 63]
+    list [dict get $result code] [expr {[dict get $result evaluations] > 4}]
+} -result {30 1}
 
 test search-1.7 {range of one code} -body {
     set result [trim::search $dac 1e6 5 5]
@@ -339,12 +351,12 @@ test search-3.1 {cutoff falling with the code} -body {
     trim::search {geometric 5e6 0.97} 1e6 0 63
 } -returnCodes error -match glob -result {*does not rise with the code*}
 
-test search-3.2 {glitch at the first midpoint} -body {
-    trim::search [list glitch 31 10e6 $dac] 1e6 0 63
-} -returnCodes error -match glob -result {*does not rise with the code*code 31*}
+test search-3.2 {glitch at the first guess} -body {
+    trim::search [list glitch 8 10e6 $dac] 1e6 0 63
+} -returnCodes error -match glob -result {*does not rise with the code*code 8*}
 
 test search-3.3 {flat response between two codes} -body {
-    trim::search [list glitch 15 [geometric 0.8e6 1.03 31] $dac] 1e6 0 63
+    trim::search [list glitch 7 [geometric 0.8e6 1.03 8] $dac] 1e6 0 63
 } -returnCodes error -match glob -result {*does not rise with the code*}
 
 test search-3.5 {response flat over the whole range} -body {
@@ -364,8 +376,8 @@ test search-3.6 {equal ends with a dip between them} -body {
 } -returnCodes error -match glob -result {*does not rise with the code*code 31*}
 
 test search-3.4 {evaluation that returns no number} -body {
-    trim::search {glitch 31 nan {geometric 0.8e6 1.03}} 1e6 0 63
-} -returnCodes error -match glob -result {*code 31 gave the cutoff 'nan'*}
+    trim::search {glitch 8 nan {geometric 0.8e6 1.03}} 1e6 0 63
+} -returnCodes error -match glob -result {*code 8 gave the cutoff 'nan'*}
 
 test search-3.5 {reversed code range} -body {
     trim::search $dac 1e6 63 0
@@ -412,7 +424,7 @@ test search-4.1 {flat top above nominal: nearest code on the rising part} -body 
     set result [trim::search [list from_table $flat_top] 1e6 0 63]
     list [dict get $result code] [dict get $result clipped] [dict get $result flat_top] \
         [expr {[dict get $result fc] == [dict get $flat_top 10]}]
-} -result {10 0 31 1}
+} -result {10 0 28 1}
 
 test search-4.2 {flat top: the nearest code over a range of nominals} -body {
     set misses {}
@@ -462,5 +474,137 @@ test search-4.9 {flat top case equals what its generator writes} -body {
 } -cleanup {
     removeDirectory codes_case
 } -result 1
+
+# ============================================================================
+# trim::crossing
+# ============================================================================
+
+# Whole span from 10 kHz to 60 MHz at 250 points a decade, and the part
+# of it from fc/6 to 3 fc, as the bench's window sweeps take it
+proc elliptic_whole {fc offset} {
+    elliptic_sweep $fc $offset 1e4 6e7 [expr {int(round(250.0 * log10(6000.0))) + 1}]
+}
+
+proc elliptic_window {fc offset} {
+    lassign [elliptic_whole $fc $offset] freqs gains
+    set first [lsearch -real -bisect $freqs [expr {$fc / 6.0}]]
+    set last  [lsearch -real -bisect $freqs [expr {$fc * 3.0}]]
+    list [lrange $freqs $first $last] [lrange $gains $first $last]
+}
+
+test crossing-1.1 {window on the grid of the whole span gives its cutoff} -body {
+    lassign [elliptic_whole 1.03e6 0.0] freqs gains
+    set whole [dict get [trim::measure $freqs $gains 1e6] fc]
+    set level [expr {[lindex $gains 0] - 1.0}]
+    lassign [elliptic_window 1.03e6 0.0] freqs gains
+    expr {abs([trim::crossing $freqs $gains $level] / $whole - 1.0) < 1e-12}
+} -result 1
+
+test crossing-1.2 {level follows the reference given} -body {
+    lassign [elliptic_window 1.0e6 0.0] freqs gains
+    set plain [trim::crossing $freqs $gains -1.0]
+    lassign [elliptic_window 1.0e6 -3.0] freqs gains
+    expr {abs([trim::crossing $freqs $gains -4.0] / $plain - 1.0) < 1e-12}
+} -result 1
+
+test crossing-1.3 {the last fall, past a ripple dip below the level} -body {
+    trim::crossing {1e5 2e5 4e5 8e5 1e6 2e6 4e6} {0.0 -1.5 0.0 0.0 -2.0 -30.0 -40.0} -1.0
+} -result [expr {8e5 * exp(0.5 * log(1e6 / 8e5))}]
+
+test crossing-2.1 {window that ends in the passband} -body {
+    lassign [elliptic_sweep 1.0e6 0.0 1e5 1.05e6 200] freqs gains
+    trim::crossing $freqs $gains -1.0
+} -returnCodes error -match glob -result {trim::crossing: the sweep ends at * dB, not in the stopband below -1.0 dB}
+
+test crossing-2.2 {level that is not a number} -body {
+    lassign [elliptic_window 1.0e6 0.0] freqs gains
+    trim::crossing $freqs $gains low
+} -returnCodes error -result {trim::crossing: level 'low' is not a number}
+
+test crossing-2.3 {NaN gain} -body {
+    trim::crossing {1e5 1e6 1e7} {0.0 NaN -60.0} -1.0
+} -returnCodes error -match glob -result {trim::crossing:*}
+
+# ============================================================================
+# trim::read_prototype and trim::prototype_db
+# ============================================================================
+
+set ladder_data [file join $here .. design ladder.dat]
+
+test prototype-1.1 {elements of the ladder data} -body {
+    dict keys [trim::read_prototype $ladder_data]
+} -result {c1 l2 c2 c3 l4 c4 c5}
+
+test prototype-1.2 {ladder against the elliptic poles and zeros, 0.01 to 10 fc} -body {
+    set elements [trim::read_prototype $ladder_data]
+    set worst 0.0
+    foreach w {0.01 0.1 0.3 0.5 0.7 0.9 0.95 1.0 1.2 1.5 2.0 3.0 10.0} {
+        set difference [expr {abs([trim::prototype_db $elements $w] - [elliptic_db $w])}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    expr {$worst < 0.02}
+} -result 1
+
+test prototype-1.3 {passband edge at -1 dB} -body {
+    format %.2f [trim::prototype_db [trim::read_prototype $ladder_data] 1.0]
+} -result -1.00
+
+test prototype-2.1 {element left out} -body {
+    trim::read_prototype [file join $cases prototype_missing.dat]
+} -returnCodes error -match glob -result {trim::read_prototype: * lacks l4}
+
+test prototype-2.2 {element given twice} -body {
+    trim::read_prototype [file join $cases prototype_twice.dat]
+} -returnCodes error -match glob -result {trim::read_prototype: * gives c3 twice}
+
+test prototype-2.3 {word for a value} -body {
+    trim::read_prototype [file join $cases prototype_garbled.dat]
+} -returnCodes error -match glob -result {trim::read_prototype: * gives 'c2 small' for c2}
+
+test prototype-2.4 {file that does not exist} -body {
+    trim::read_prototype [file join $cases no_such.dat]
+} -returnCodes error -match glob -result {trim::read_prototype: cannot read *}
+
+# ============================================================================
+# trim::passband
+# ============================================================================
+
+proc passband_of {sweep fc key} {
+    lassign $sweep freqs gains
+    set elements [trim::read_prototype $::ladder_data]
+    format %.2f [dict get [trim::passband $freqs $gains $fc $elements] $key]
+}
+
+test passband-1.1 {elliptic response: no deviation} -body {
+    passband_of [elliptic_sweep 1.0e6 0.0 1e4 6e7 1891] 1.0e6 deviation_db
+} -result 0.00
+
+test passband-1.2 {elliptic response: ripple up to fc within 0.015 dB of 1 dB} -body {
+    expr {abs([passband_of [elliptic_sweep 1.0e6 0.0 1e4 6e7 1891] 1.0e6 ripple_fc_db] - 1.0) < 0.015}
+} -result 1
+
+test passband-1.3 {DC offset leaves the deviation} -body {
+    passband_of [elliptic_sweep 1.0e6 -6.0 1e4 6e7 1891] 1.0e6 deviation_db
+} -result 0.00
+
+test passband-1.4 {bump of 0.5 dB at 0.95 fc} -body {
+    lassign [elliptic_sweep 1.0e6 0.0 1e4 6e7 1891] freqs gains
+    set bumped [lmap f $freqs g $gains {
+        expr {abs($f / 0.95e6 - 1.0) < 0.002 ? $g + 0.5 : $g}
+    }]
+    passband_of [list $freqs $bumped] 1.0e6 deviation_db
+} -result 0.50
+
+test passband-1.5 {cutoff read 1% high: the scaled prototype no longer fits} -body {
+    expr {[passband_of [elliptic_sweep 1.0e6 0.0 1e4 6e7 1891] 1.01e6 deviation_db] > 0.1}
+} -result 1
+
+test passband-2.1 {sweep that ends below the cutoff} -body {
+    passband_of [elliptic_sweep 1.0e6 0.0 1e4 9e5 1000] 1.0e6 deviation_db
+} -returnCodes error -result {trim::passband: the sweep ends below the cutoff}
+
+test passband-2.2 {cutoff that is not a number} -body {
+    passband_of [elliptic_sweep 1.0e6 0.0 1e4 6e7 1891] none deviation_db
+} -returnCodes error -result {trim::passband: cutoff 'none' is not a positive number}
 
 cleanupTests

@@ -114,13 +114,36 @@ block figures in volgmlp block bench results.
 
 ## 3 Use
 
-The project needs the kit ihp-sg13g2 under `PDK_ROOT`, ngspice, xschem,
-Magic, Verilator 5, Tcl 8.6, Python 3 with its venv module, a Python
-with the klayout module in `PYTHON_EXE`, and the sign-off command
-`signoff`. `signoff` is the project's sign-off: the last line of
-`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending.
+### 3.1 Tools
+
+The project needs the tools below on PATH, the kit ihp-sg13g2 under
+`PDK_ROOT`, and a Python with the klayout module in `PYTHON_EXE`. The
+versions are those that `make tools` printed for the runs of section 2.
+
+| Tool | Version used | For |
+|---|---|---|
+| ngspice | 45, with KLU | every simulation |
+| xschem | 3.4.7 | netlists of the leaf schematics |
+| Magic | 8.3.629 | the drawn core and its extraction |
+| Netgen | 1.5.321 | LVS inside `signoff` |
+| Verilator | 5.046 | the model's bench |
+| KLayout Python module | 0.30.12 | kit rules and the kit's LVS stand-in |
+| Tcl with tcllib | 8.6.16, json 1.3.6 | benches, scripts and tests |
+| signoff | 1.6c | the project's sign-off |
+| ihp-sg13g2 | kit changelog "[Unreleased] - 2024-10-14" | models, cells, rules |
+| Python 3 with venv | 3.11 | the tests' environment (numpy, scipy, pytest, matplotlib) |
+
+`make tools` prints each version and stops with a message naming each
+tool that is missing. `make main` and `make check` run it first. The
+Makefile sets PDK to ihp-sg13g2 for every tool it calls, because the
+kit's xschem and KLayout set-up scripts choose their kit by PDK and the
+machine may name another kit there.
+
+`signoff` is the project's sign-off: the last line of `signoff run` is
+its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in signoff/pending.
+
+### 3.2 Commands
 
 The main job, the typical-corner trim and rejection runs of the whole
 circuit:
