@@ -92,7 +92,7 @@ near fc was therefore about a third larger than the DC figures said, and
 no DC target for gm ro could hold it at the hot corners. The CMFB now has
 eight elements per node pair. Four straight elements feed each node back
 to its own side and four crossed elements to the other side, and the
-crossed ones are 1.2% wider (cmfb_cross in design/ladder.dat). For a
+crossed ones are 0.7% wider (cmfb_cross in design/ladder.dat). For a
 differential signal the crossed pair gives a negative conductance that
 cancels the node loss near fc, while the common-mode gain stays at 4 g0.
 
@@ -190,3 +190,55 @@ ran the bench without SIGNOFF_RANGE, and the bench stopped. Without a
 range the bench now runs the block runs and the model's bench, which
 covers both ranges, and prints bench_failures only. The runs with a range
 still sweep the transistors and print fc_match_pct.
+
+16 Passband peak from over-compensated node loss
+================================================
+
+With the crossed CMFB elements 1.2% wider than the straight ones, the
+trimmed passband rose 0.74 dB above its DC value at 0.95 fc, where the
+prototype lies 0.06 dB below it. The trim bench, which now compares the
+passband with ellip(5, 1, 55) scaled to the measured fc, read a largest
+deviation of 0.81 dB at tt and 0.73 dB at ff_hot in range 0 (``signoff
+sim signoff/volgmlp.toml trim --corner tt`` and ``--corner ff_hot``,
+``--at range=0``, extracted core). The ripple up to 0.9 fc stayed at
+1.09 dB, so no row of the specification had shown it. The negative
+conductance of the crossed pairs was larger than the node loss it
+cancels, which raised the Q of the pole pair next to fc.
+
+The same bench was run on copies of the project that differed only in
+cmfb_cross, at range 0. The table gives the largest passband deviation
+in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cmfb_cross
+     - tt
+     - ff_hot
+     - ss_cold
+     - ss, 3.6 V, 125 C
+   * - 1.012
+     - 0.81
+     - 0.73
+     -
+     -
+   * - 1.008
+     - 0.32
+     - 0.28
+     - 0.39
+     - 0.13
+   * - 1.007
+     - 0.07
+     - 0.07
+     - 0.10
+     -
+   * - 1.006
+     - 0.08
+     - 0.07
+     - 0.05
+     - 0.37
+
+The crossed elements are now 0.7% wider. Below that the hot corners
+droop instead. The ss, 3.6 V, 125 C column comes from
+signoff/volgmlp_hot.toml.
+

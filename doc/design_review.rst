@@ -123,9 +123,10 @@ configuration is named. Section 2 lists the runs.
      - The case occurred at ss, 3.6 V, 125 C (19.4 dB after trim). No DC
        target for gm ro could hold it, because the output conductance
        rises with frequency (volgmlp design failures, sections 6 and 7). The CMFB
-       now has four crossed elements per node pair, 1.2% wider than the
+       now has four crossed elements per node pair, 0.7% wider than the
        straight ones, whose negative differential conductance cancels the
-       node loss near fc.
+       node loss near fc (first 1.2%, which over-compensated; volgmlp
+       design failures, section 16).
      - rows cutoff_hot, ripple_hot and attenuation_hot
        (signoff/volgmlp_hot.toml).
    * - C2
