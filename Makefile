@@ -17,7 +17,8 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
-        core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean
+        core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean \
+        supply-ripple
 
 all: netlist build/ladder.param build/dac.sch
 
@@ -218,6 +219,28 @@ SWEEP_DIR ?= build/supply_sweep
 
 supply_sweep: all layout
 	tclsh scripts/supply_sweep.tcl $(SWEEP_DIR) $(SWEEP_CASES)
+
+# ----------------------------------------------------------------------------
+# Supply ripple at 2 fc, nominal and with mismatch, outside sign-off
+# ----------------------------------------------------------------------------
+# Each case is corner:range:code, at the code that the trim bench finds
+# there, since the trim search would cost more than the AC runs.
+supply-ripple: all layout
+	rm -rf build/supply_ripple
+	mkdir -p build/supply_ripple
+	git rev-parse --short HEAD > build/supply_ripple/commit.txt
+	status=0; \
+	for case in tt:0:29 tt:1:28 ss_cold:0:63 ss_cold:1:63 ff_hot:0:45 ff_hot:1:44; do \
+	  set -- $$(echo $$case | tr : ' '); \
+	  for samples in 0 10; do \
+	    signoff sim benches/supply_ripple.toml supply_ripple --corner $$1 \
+	      --at range=$$2 --at code=$$3 --samples $$samples -j 2 \
+	      --out build/supply_ripple/$$1.$$2.$$samples \
+	      >> build/supply_ripple/results.txt 2>&1 || status=$$?; \
+	    [ $$status -eq 0 ] || break 2; \
+	  done; \
+	done; \
+	cat build/supply_ripple/results.txt; exit $$status
 
 clean:
 	rm -rf build

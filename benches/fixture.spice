@@ -28,6 +28,7 @@
 .param cm_ripple_amp  = 0
 .param cm_ripple_freq = 2meg
 .param agnd_load      = 0
+.param supply_ac      = 0
 
 * Pin changes and input steps, none within a run by default
 .param pin_res        = 1k
@@ -43,8 +44,9 @@
 * ----------------------------------------------------------------------------
 * Supply and bias current
 * ----------------------------------------------------------------------------
+* The supply ripple bench's AC tone (supply_ac) sits in vmeter, 0 V at DC.
 vsupply     supply  0      pwl(0 {vdd*(ramp_time == 0)} {max(ramp_time, 1n)} {vdd})
-vmeter      supply  vdd    0
+vmeter      supply  vdd    dc 0 ac {supply_ac}
 ibias_src   supply  ibias  {ibias}
 
 * ----------------------------------------------------------------------------
@@ -52,23 +54,31 @@ ibias_src   supply  ibias  {ibias}
 * ----------------------------------------------------------------------------
 * Each pin is a CMOS level behind pin_res. At pin_time the range moves by
 * range_change and the code by code_change, every bit with the same edge.
+* A pin at 1 carries the supply's AC tone, since its driver sits on VDD.
 .func bit(value, weight) {floor(value/weight) - 2*floor(value/(2*weight))}
 .param code_after  = {code + code_change}
 .param range_after = {range + range_change}
 
-vrange      range_drive 0  pwl(0 {range*vdd} {pin_time} {range*vdd}
+vrange      range_drive 0  ac {supply_ac*range}
++                          pwl(0 {range*vdd} {pin_time} {range*vdd}
 +                              {pin_time + edge_time} {range_after*vdd})
-vtrim5      trim5_drive 0  pwl(0 {vdd*bit(code, 32)} {pin_time} {vdd*bit(code, 32)}
+vtrim5      trim5_drive 0  ac {supply_ac*bit(code, 32)}
++                          pwl(0 {vdd*bit(code, 32)} {pin_time} {vdd*bit(code, 32)}
 +                              {pin_time + edge_time} {vdd*bit(code_after, 32)})
-vtrim4      trim4_drive 0  pwl(0 {vdd*bit(code, 16)} {pin_time} {vdd*bit(code, 16)}
+vtrim4      trim4_drive 0  ac {supply_ac*bit(code, 16)}
++                          pwl(0 {vdd*bit(code, 16)} {pin_time} {vdd*bit(code, 16)}
 +                              {pin_time + edge_time} {vdd*bit(code_after, 16)})
-vtrim3      trim3_drive 0  pwl(0 {vdd*bit(code, 8)}  {pin_time} {vdd*bit(code, 8)}
+vtrim3      trim3_drive 0  ac {supply_ac*bit(code, 8)}
++                          pwl(0 {vdd*bit(code, 8)}  {pin_time} {vdd*bit(code, 8)}
 +                              {pin_time + edge_time} {vdd*bit(code_after, 8)})
-vtrim2      trim2_drive 0  pwl(0 {vdd*bit(code, 4)}  {pin_time} {vdd*bit(code, 4)}
+vtrim2      trim2_drive 0  ac {supply_ac*bit(code, 4)}
++                          pwl(0 {vdd*bit(code, 4)}  {pin_time} {vdd*bit(code, 4)}
 +                              {pin_time + edge_time} {vdd*bit(code_after, 4)})
-vtrim1      trim1_drive 0  pwl(0 {vdd*bit(code, 2)}  {pin_time} {vdd*bit(code, 2)}
+vtrim1      trim1_drive 0  ac {supply_ac*bit(code, 2)}
++                          pwl(0 {vdd*bit(code, 2)}  {pin_time} {vdd*bit(code, 2)}
 +                              {pin_time + edge_time} {vdd*bit(code_after, 2)})
-vtrim0      trim0_drive 0  pwl(0 {vdd*bit(code, 1)}  {pin_time} {vdd*bit(code, 1)}
+vtrim0      trim0_drive 0  ac {supply_ac*bit(code, 1)}
++                          pwl(0 {vdd*bit(code, 1)}  {pin_time} {vdd*bit(code, 1)}
 +                              {pin_time + edge_time} {vdd*bit(code_after, 1)})
 rrange      range_drive range  {pin_res}
 rtrim5      trim5_drive trim5  {pin_res}
