@@ -12,9 +12,10 @@
 .param fc        = '1e6/(1 + 3*range)'
 .ac lin 1 {2*fc} {2*fc}
 
+* The default solver stays: KLU's operating point turns to NaN in two of
+* ten mismatch samples at tt.
 .control
 set num_threads=1
-option klu
 run
 let diff           = v(outp) - v(outn)
 let common         = (v(outp) + v(outn))/2
