@@ -4,6 +4,7 @@
 #
 # Usage: $PYTHON_EXE scripts/kit_rules.py LAYOUT.gds TOPCELL
 
+import math
 import sys
 from pathlib import Path
 
@@ -35,6 +36,7 @@ LU_B = 20.0
 # the wide lines
 SPACING = [
     ("M1.e",   "Metal1",     0.30,  1.0, 0.22, None),
+    ("M1.f",   "Metal1",    10.00, 10.0, 0.60, None),
     ("M2.e",   "Metal2",     0.39,  1.0, 0.24, None),
     ("M2.f",   "Metal2",    10.00, 10.0, 0.60, None),
     ("M3.e",   "Metal3",     0.39,  1.0, 0.24, None),
@@ -86,18 +88,47 @@ def box_text(box, dbu):
 # The kit's deck takes PWell as all of the layout outside NWell, PWell:block
 # and a 1 nm rim of DigiSub, so N+ and ties in isolated p-wells count as in
 # the substrate.  N+ is Activ outside pSD and nSD:block, a tie is Activ in
-# pSD.  Distances grow ties by octagons as the kit's deck does, which
-# reaches up to 8 % further on the diagonals than a circle.  Every part of
-# N+ is measured as the rule reads, while the kit's deck passes a whole N+
-# area once any part of it is in reach.
+# pSD.  The kit's deck grows ties by octagons, which reach up to 8 % further
+# at their corners, 22.5 degrees off the axes, and passes a whole N+ area
+# once any part of it is in reach.  Here ties grow by a disc and every part
+# of N+ is measured as the rule reads.
+
+# The disc's vertices are rounded towards its centre, and its chords stay
+# within a quarter grid step of the circle, so the disc lies inside the true
+# one and a distance reads at most two grid steps long, on the side of a
+# violation.
+def disc(radius):
+    half_step = math.acos(1.0 - 0.25 / radius) if radius > 1 else math.pi / 4
+    count = max(64, 8 * math.ceil(math.pi / half_step / 8))
+    points = [db.Point(int(radius * math.cos(2 * math.pi * k / count)),
+                       int(radius * math.sin(2 * math.pi * k / count)))
+              for k in range(count)]
+    return db.Polygon(points)
+
+
+# Ties come in as convex pieces without merged semantics, because a sum
+# over a polygon with holes, such as a tie ring, takes seconds.
+def grown(ties, radius):
+    return ties.minkowski_sum(disc(radius))
+
+
 def farthest(piece, ties, low, high):
     while high - low > 1:
         middle = (low + high) // 2
-        if (piece - ties.sized(middle, 1)).is_empty():
+        if (piece - grown(ties, middle)).is_empty():
             high = middle
         else:
             low = middle
     return high
+
+
+# Any point of the ties bounds the distance from the corners of the piece's
+# box, and only ties within that bound of the box can be the nearest.
+def upper_bound(piece, ties):
+    anchor = next(next(ties.each()).each_point_hull())
+    box = piece.bbox()
+    corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
+    return math.ceil(max(corner.distance(anchor) for corner in corners)) + 1
 
 
 def latchup(layout, top):
@@ -112,22 +143,25 @@ def latchup(layout, top):
     pwell = chip - shapes(layout, top, NWELL) - shapes(layout, top, PWELL_BLOCK) - rim
 
     nplus = (activ - psd - shapes(layout, top, NSD_BLOCK)) & pwell
-    ties = activ & psd & pwell
+    ties = (activ & psd & pwell).decompose_convex_to_region()
+    ties.merged_semantics = False
     if nplus.is_empty():
         raise CannotRun("no N+ Activ in PWell")
 
     # N+ beyond the bound
     bound = round(LU_B / dbu)
-    reach = bound * 2 + top.bbox().width() + top.bbox().height()
-    far = nplus - ties.sized(bound, 1)
+    far = nplus if ties.is_empty() else nplus - grown(ties, bound)
     lines = []
     for polygon in far.each():
         piece = db.Region(polygon)
         box = box_text(polygon.bbox(), dbu)
-        if ties.is_empty() or not (piece - ties.sized(reach, 1)).is_empty():
+        if ties.is_empty():
             lines.append(f"LU.b at {box}: N+ with no tie in the layout, limit {LU_B:.1f} um")
             continue
-        distance = farthest(piece, ties, bound, reach) * dbu
+        high = upper_bound(piece, ties)
+        near = ties.interacting(db.Region(polygon.bbox().enlarged(high, high)))
+        near.merged_semantics = False
+        distance = farthest(piece, near, bound, high) * dbu
         lines.append(f"LU.b at {box}: N+ {distance:.3f} um from a tie, limit {LU_B:.1f} um")
     return lines
 
