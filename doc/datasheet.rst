@@ -333,6 +333,90 @@ extracted.
      - 55.1 at least
      - three corners, both ranges
 
+4.7 Supply ripple
+-----------------
+
+A ripple tone on VDD at 2 fc reaches the outputs through the supply paths
+of every block. The figures below are the tone on VDD against the tone at
+the differential output and at the output common mode, in dB, from an AC
+analysis of the extracted circuit. The tone is small, so the circuit is
+linear in it. RANGE and TRIM pins at 1 carry the tone too, since their
+drivers sit on VDD, while the inputs and their common mode stay quiet.
+Each case runs at the code that the trim bench finds there (section 4.2),
+without a trim search. Mismatch takes 10 fixed-seed samples per case.
+
+The figures come from ``make supply-ripple`` at commit b554985, which runs
+the supply_ripple bench of benches/supply_ripple.toml at tt, ss_cold and
+ff_hot in both ranges, once without mismatch and once over the samples.
+The specification sets no limit for supply ripple, so these figures are
+not judged. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 0
+     - tt 1
+     - ff_hot 0
+     - ff_hot 1
+     - ss_cold 0
+     - ss_cold 1
+   * - Code
+     - 29
+     - 28
+     - 45
+     - 44
+     - 63
+     - 63
+   * - Differential rejection, least of 10 samples (dB)
+     - 47.1
+     - 56.5
+     - 45.4
+     - 60.1
+     - 51.4
+     - 51.1
+   * - Differential rejection, median of 10 samples (dB)
+     - 50.1
+     - 60.9
+     - 48.9
+     - 63.1
+     - 55.1
+     - 58.8
+   * - Differential rejection without mismatch (dB)
+     - 81.6
+     - 99.0
+     - 79.6
+     - 100.2
+     - 88.0
+     - 98.5
+   * - Common-mode rejection, least of 10 samples (dB)
+     - 6.8
+     - 12.6
+     - 5.7
+     - 14.8
+     - 14.0
+     - 12.8
+   * - Common-mode rejection without mismatch (dB)
+     - 7.5
+     - 13.4
+     - 5.9
+     - 15.2
+     - 14.0
+     - 12.8
+   * - AGND rejection without mismatch (dB)
+     - 12.3
+     - 6.5
+     - 13.2
+     - 6.5
+     - 12.0
+     - 6.4
+
+The differential output rejects the tone by 45.4 dB or more in every
+sample. Without mismatch it rejects it by 79.6 dB or more, so mismatch
+sets the differential figure. The output common mode follows AGND, which
+is VDD/2 by design, and so carries the tone 5.7 to 15.6 dB down. A telemetry ADC that
+samples the outputs differentially sees the differential figure.
+
 5 Trim
 ======
 
@@ -499,6 +583,7 @@ The well junctions of the isolated p-wells are not in the extracted
 netlist that signoff simulates. A run with one isolbox per drawn well
 (``make core-wells``) moves the core's attenuation by less than 0.1 dB.
 
-The supply ripple rejection (a 2 fc tone on VDD, read at the differential
-output over mismatch samples and at the output common mode) is not
-measured yet.
+The supply ripple figures of section 4.7 are not judged, because the
+specification sets no limit for them. The output common mode carries a
+ripple tone on VDD only 5.7 to 15.6 dB down, since it follows AGND at
+VDD/2.
