@@ -257,7 +257,10 @@ The following figures are extracted, at tt.
 4.5 Stability and start-up
 --------------------------
 
-The following figures are extracted, the least of the three corners.
+The following figures are extracted, the least of the three corners. They
+come from ``signoff sim signoff/volgmlp.toml stab --at range=0`` and
+``signoff sim signoff/volgmlp.toml startup --at range=0,1`` at each corner,
+at commit 305b231.
 
 .. list-table::
    :header-rows: 1
@@ -267,25 +270,39 @@ The following figures are extracted, the least of the three corners.
      - Value
    * - Phase margin of the VGP buffer (deg)
      - 45 min
-     - 70.0
+     - 70.0 at ff_hot
    * - Phase margin of the VGN buffer (deg)
      - 45 min
-     - 66.6
+     - 66.7 at ff_hot
    * - Phase margin of the AGND follower (deg)
      - 45 min
-     - 67.7
+     - 67.7 at ff_hot
    * - Phase margin of the output buffer (deg)
      - 45 min
-     - 70.7
+     - 70.7 at ff_hot
    * - Phase margin of the common-mode loops (deg)
      - 45 min
-     - 84.6
-   * - DC gain margin of the common-mode loops (dB)
+     - 84.4 at ss_cold, V3 loop
+   * - DC gain margin of the common-mode loops with T(0) < 0 (dB)
      - 6 min
-     - 14.4
-   * - Start-up settling from a supply ramp (us)
+     - 17.7 at ff_hot, V3 loop
+   * - Start-up settling, supply ramp or state nodes released from VDD (us)
      - 200 max
-     - 11.9 at tt and ff_hot, not settled at ss_cold (missed)
+     - 13.6 at ss_cold, range 1
+
+Each common-mode loop is opened at its sense inputs on one core and
+excited alone, with the other loops closed. The I2, V3 and I4 loops are
+positive feedback through the gyrators, so their opened loops have a
+right-half-plane pole and a negative DC return ratio. Such a loop latches
+once its gain falls by the DC gain margin. The V1 and V5 loops have a
+positive DC return ratio of 5.2 to 5.3 (14.4 to 14.6 dB of DC loop gain),
+which no fall in gain turns into a latch, so they give no DC gain margin.
+
+Start-up settles within 11.6 us at tt, 11.9 us at ff_hot and 13.6 us at
+ss_cold. At ss_cold both VG lines end on their rails, driven there by
+their buffers, and every state pair ends within 2.4 mV of AGND. The
+core has not latched there, and the cutoff row covers that state
+(section 9).
 
 4.6 Further rows
 ----------------
@@ -574,7 +591,8 @@ are not drawn.
 =============
 
 At ss, 3.0 V and -40 C the VG lines reach their rails at every code, so
-the cutoff stays 62% low and the THD, zero and start-up rows are missed.
+the cutoff stays 62% low and the THD and zero rows are missed. The core
+still starts up there (section 4.5).
 Four sg13_hv thresholds and the overdrive that linearity needs do not fit
 a 3.0 V supply at the slow process (volgmlp architecture, section 5). The
 lowest supply per process and temperature is given in section 3.

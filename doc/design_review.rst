@@ -232,10 +232,14 @@ configuration is named. Section 2 lists the runs.
        does not hold for a loop with a right-half-plane open-loop pole.
      - high
      - CMFB of eight elements, 4 g0 of CM gm per node pair (C10). The stab
-       bench opens each CM loop at its sense inputs, resets every measure
-       per loop, and prints the DC return ratio, the gain margin and the
-       phase margin of each loop judged by the Nyquist criterion.
-     - rows pm_cmfb and cm_gain_margin (6 dB or more at every corner).
+       bench opens the five CM loops of one core at their sense inputs and
+       excites one loop per AC analysis, the others closed. It prints the
+       DC return ratio and the phase margin of each loop judged by the
+       Nyquist criterion. The DC gain margin is taken only from the loops
+       with T(0) < 0 (I2, V3 and I4), and the V1 and V5 loops print their
+       DC loop gain instead.
+     - rows pm_cmfb and cm_gain_margin (6 dB or more at every corner);
+       tests/loop.test.
    * - L3
      - ss, 3.6 V, 125 C: element and CMFB output conductance pull the last
        passband peak below -1 dB, and the trimmed attenuation in range 0
@@ -257,11 +261,14 @@ configuration is named. Section 2 lists the runs.
      - Start-up: a run that latches with the states at a rail passed once
        it stopped moving.
      - medium
-     - The start-up bench checks the final state. The output common mode
-       must lie near AGND, both VG lines off their rails and the
+     - The start-up bench checks the final state. The common mode of the
+       outputs and of each state pair must lie near AGND and the
        differential output within the offset bound, or the run reads as
-       not settled.
-     - row startup.
+       not settled. A VG line on its rail reads as wrong only where its
+       buffer drives it off the rail, since at ss_cold both lines sit on
+       their rails at every code with the core's states at AGND.
+     - row startup; make startup-latch, whose planted CMFB senses the
+       wrong pair and must read as not settled.
    * - L6
      - tt, -40 C, 3.15 V: codes 31 and 63 give the same cutoff above
        nominal, and the search reported that the cutoff does not rise with
