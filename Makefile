@@ -21,7 +21,7 @@ PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all tools netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
-        core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean \
+        core-wells core-wiring kit-rules model trim-table plots passband overload steps supply_sweep clean \
         supply-ripple
 
 all: netlist build/ladder.param build/dac.sch
@@ -168,6 +168,12 @@ trim-table: all layout
 # Datasheet plots from the model runs above (make model)
 plots: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 	$(PYTHON) scripts/plot_datasheet.py build/model doc
+
+# Passband detail from the trim runs of a finished signoff run
+PASSBAND_RUN ?= build/signoff/volgmlp
+
+passband: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+	$(PYTHON) scripts/plot_passband.py $(PASSBAND_RUN) doc/passband.png
 
 # ----------------------------------------------------------------------------
 # Block benches at the three corners, outside sign-off

@@ -465,6 +465,17 @@ dict for {code value} [dict get $model_fc $range] {
 }
 set fc_model [dict get $model_fc $range $compare_code]
 
+# Codes that tie with it
+# Where the VG lines sit on their rails many codes give one cutoff, so the
+# bench prints the span of codes within 0.1% of the chosen code's cutoff.
+set tied {}
+dict for {code value} [dict get $model_fc $range] {
+    if {abs($value / $fc_model - 1.0) < 1e-3} {
+        lappend tied $code
+    }
+}
+set tied [lsort -integer $tied]
+
 # ----------------------------------------------------------------------------
 # Transistor circuit at the same code
 # ----------------------------------------------------------------------------
@@ -488,6 +499,8 @@ if {[catch {
 # Figures
 # ----------------------------------------------------------------------------
 puts "model_code = $compare_code"
+puts "model_code_low = [lindex $tied 0]"
+puts "model_code_high = [lindex $tied end]"
 puts [format "fc_model_hz = %.1f" $fc_model]
 puts [format "fc_transistor_hz = %.1f" $fc_transistor]
 puts [format "fc_match_pct = %.4f" [expr {100.0 * abs($fc_model / $fc_transistor - 1.0)}]]

@@ -28,7 +28,12 @@ class RunError(Exception):
 # Final sweep of one trim run
 # ----------------------------------------------------------------------------
 def final_sweep(runs, corner, range_index):
-    folder = Path(runs) / "spec" / "trim" / f"{corner}_range_{range_index}.0"
+    trim = Path(runs) / "spec" / "trim"
+    names = [f"{corner}_cm_offset_0.0_range_{range_index}.0", f"{corner}_range_{range_index}.0"]
+    folders = [trim / name for name in names if (trim / name).is_dir()]
+    if len(folders) != 1:
+        raise RunError(f"{trim} holds {len(folders)} runs of {corner}, range {range_index}, not one")
+    folder = folders[0]
     paths = sorted(folder.glob(f"ac_range{range_index}_code*_d500.txt"))
     if len(paths) != 1:
         raise RunError(f"{folder} holds {len(paths)} final sweeps of range {range_index}, not one")

@@ -267,6 +267,36 @@ proc trim::same {first second} {
     expr {abs($first - $second) <= 1e-4 * abs($second)}
 }
 
+# Code at which the cutoff meets the nominal, by Lagrange interpolation
+# of the code against log fc through the given codes (Brent's inverse
+# interpolation); empty when two of them share a cutoff
+proc trim::interpolate {cache codes fnominal} {
+    set levels {}
+    foreach code $codes {
+        set fc [dict get $cache $code]
+        if {![finite $fc] || $fc <= 0} {
+            return ""
+        }
+        lappend levels [expr {log($fc)}]
+    }
+    set level  [expr {log($fnominal)}]
+    set target 0.0
+    foreach code $codes own $levels {
+        set weight 1.0
+        foreach other $levels {
+            if {$other == $own} {
+                continue
+            }
+            set weight [expr {$weight * ($level - $other) / ($own - $other)}]
+        }
+        set target [expr {$target + $weight * $code}]
+    }
+    if {[llength [lsort -unique -real $levels]] != [llength $levels]} {
+        return ""
+    }
+    return $target
+}
+
 proc trim::search {evaluate fnominal lo hi} {
     if {![string is integer -strict $lo] || ![string is integer -strict $hi] || $lo > $hi} {
         error "trim::search: code range '$lo'..'$hi' is not an ordered pair of integers"
@@ -299,39 +329,54 @@ proc trim::search {evaluate fnominal lo hi} {
         return [dict create code $hi fc $f_hi evaluations [dict size $cache] clipped 1]
     }
 
-    # First guess where the cutoff, log-linear in the code between the
-    # ends, meets the nominal, then its neighbour on the nominal's side.
-    # The DAC's taps are geometric, so the bracket is then often one code.
-    set below $lo
-    set above $hi
-    if {$above - $below > 1} {
-        set share [expr {log($fnominal / $f_lo) / log($f_hi / $f_lo)}]
-        set guess [expr {$below + int(round($share * ($above - $below)))}]
-        set guess [expr {min(max($guess, $below + 1), $above - 1)}]
-        if {[evaluate_code $evaluate $guess cache $fnominal] < $fnominal} {
-            set below $guess
-            set neighbour [expr {$guess + 1}]
-        } else {
-            set above $guess
-            set neighbour [expr {$guess - 1}]
-        }
-        if {$neighbour > $below && $neighbour < $above} {
-            if {[evaluate_code $evaluate $neighbour cache $fnominal] < $fnominal} {
-                set below $neighbour
-            } else {
-                set above $neighbour
-            }
-        }
-    }
-
-    # Bisection holding fc(below) < fnominal <= fc(above); on a flat top
-    # it moves below the top, to the rising part.
+    # Secant rounds on log fc, the first through the ends and then through
+    # the two latest codes, each code followed by its neighbour on the
+    # nominal's side. Near the top codes the cutoff bends over, so the
+    # local secant lands better than any curve through the ends. The DAC's taps are geometric, so the bracket is then
+    # often one code. Two rounds in a row that do not halve the bracket
+    # are followed by one bisection, so a poor guess cannot stall it. Every
+    # step keeps fc(below) < fnominal <= fc(above), so on a flat top the
+    # search moves below the top, to the rising part.
+    set below  $lo
+    set above  $hi
+    set latest [list $lo $hi]
+    set bisect 0
+    set slow   0
     while {$above - $below > 1} {
-        set middle [expr {($below + $above) / 2}]
-        if {[evaluate_code $evaluate $middle cache $fnominal] < $fnominal} {
-            set below $middle
+        set width [expr {$above - $below}]
+        if {$bisect} {
+            set trials [list [expr {($below + $above) / 2}]]
+            set bisect 0
         } else {
-            set above $middle
+            set target [interpolate $cache [lrange $latest end-1 end] $fnominal]
+            if {$target eq ""} {
+                set target [expr {($below + $above) / 2.0}]
+            }
+            set target [expr {min(max($target, $below + 1.0), $above - 1.0)}]
+            set trials [list [expr {int(round($target))}] neighbour]
+        }
+        foreach trial $trials {
+            if {$trial eq "neighbour"} {
+                set trial [expr {[lindex $latest end] == $below ? $below + 1 : $above - 1}]
+            }
+            if {$trial <= $below || $trial >= $above} {
+                continue
+            }
+            if {[evaluate_code $evaluate $trial cache $fnominal] < $fnominal} {
+                set below $trial
+            } else {
+                set above $trial
+            }
+            lappend latest $trial
+        }
+        if {2 * ($above - $below) > $width} {
+            incr slow
+        } else {
+            set slow 0
+        }
+        if {$slow == 2} {
+            set bisect 1
+            set slow   0
         }
     }
 

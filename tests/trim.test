@@ -323,6 +323,58 @@ test search-1.9 {guess far off: bisection finds the nearest code} -body {
     list [dict get $result code] [expr {[dict get $result evaluations] > 4}]
 } -result {30 1}
 
+proc power {f0 scale exponent code} {
+    expr {$f0 * pow(1.0 + $code / $scale, $exponent)}
+}
+
+test search-1.10 {cutoff concave in log against the code: eight evaluations at most} -body {
+    set misses {}
+    foreach fnominal {0.9e6 1.0e6 1.2e6 1.5e6} {
+        set ::calls {}
+        set response {power 0.6e6 10.0 0.5}
+        set result [trim::search [list counted $response] $fnominal 0 63]
+        set best [nearest_code $response $fnominal 0 63]
+        if {[dict get $result code] != $best || [llength $::calls] > 8} {
+            lappend misses "$fnominal: code [dict get $result code] not $best or [llength $::calls] calls"
+        }
+    }
+    set misses
+} -result {}
+
+# Cutoff that rises geometrically and bends over at the top codes
+set bent {0 524893 16 722860 29 996612 36 1207845 63 1614920}
+
+proc from_bent {code} {
+    set keys [lsort -integer [dict keys $::bent]]
+    foreach low [lrange $keys 0 end-1] high [lrange $keys 1 end] {
+        if {$code >= $low && $code <= $high} {
+            set f_low  [dict get $::bent $low]
+            set f_high [dict get $::bent $high]
+            return [expr {$f_low * pow(double($f_high) / $f_low, double($code - $low) / ($high - $low))}]
+        }
+    }
+}
+
+test search-1.11 {bent top: the local secant brackets the code in six evaluations} -body {
+    set ::calls {}
+    set result [trim::search {counted from_bent} 1e6 0 63]
+    list [dict get $result code] $::calls
+} -result {29 {0 63 36 35 29 30}}
+
+test interpolate-1.1 {two codes: the log-linear point} -body {
+    set cache [dict create 0 1e6 10 2e6]
+    format %.6f [trim::interpolate $cache {0 10} [expr {sqrt(2.0) * 1e6}]]
+} -result 5.000000
+
+test interpolate-1.2 {three codes, the code quadratic in log fc} -body {
+    set cache [dict create 0 [expr {exp(0.0)}] 1 [expr {exp(1.0)}] 4 [expr {exp(2.0)}]]
+    format %.6f [trim::interpolate $cache {0 1 4} [expr {exp(1.5)}]]
+} -result 2.250000
+
+test interpolate-1.3 {two codes with one cutoff: no point} -body {
+    trim::interpolate [dict create 4 1e6 5 1e6] {4 5} 1.1e6
+} -result {}
+
 test search-1.7 {range of one code} -body {
     set result [trim::search $dac 1e6 5 5]
     list [dict get $result code] [dict get $result clipped]
