@@ -18,8 +18,8 @@
 +   v(xdut.i4p)={start*vdd} v(xdut.i4n)={start*vdd}
 +   v(xdut.v5p)={start*vdd} v(xdut.v5n)={start*vdd}
 
-* The default solver is kept: with KLU the supply-ramp run stops at its
-* first step (timestep too small).
+* The default solver is kept. With KLU the supply-ramp run aborts at tt on
+* a singular matrix in the DAC, and at ss_cold it had not ended after 300 s.
 
 .control
 set num_threads=1
@@ -110,12 +110,12 @@ while run < 2
   let vgn_mv   = 1000 * vgn_end
 
   * A latched core holds its state pairs near a rail, so the common mode of
-  * the outputs or of a state pair leaves AGND. A VG line short of headroom,
-  * as at ss_cold, sits on its rail with the core's states at AGND, and its
-  * buffer still drives it towards that rail: the replica composite carries
-  * less than its reference current (VGP: SENSE below NREF; VGN: SENSE above
-  * PREF). A line on its rail counts as a wrong state only where its buffer
-  * asks it to leave the rail.
+  * the outputs or of a state pair leaves AGND. A VG line short of headroom
+  * sits on its rail with the core's states at AGND, as both lines do at
+  * ss_cold at every code, and its buffer still drives it towards that rail
+  * because the replica composite carries less than its reference current
+  * (VGP: SENSE below NREF, VGN: SENSE above PREF). A line on its rail counts
+  * as a wrong state only where its buffer asks it to leave the rail.
   if abs(cm_end) > cm_bound
     echo "wrong final state, $start_name: output common mode $&cm_mv mV from AGND, bound 50 mV"
     let wrong[run] = 1
