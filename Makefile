@@ -18,12 +18,13 @@ PYTHON      ?= $(VENV)/bin/python
 BASE_PYTHON ?= python3
 PACKAGES    := numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2
 
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+MODEL_BENCH := build/model_bench/bench
 
 .PHONY: all tools netlist ladder test signoff check main blocks crossings layout core-klayout-lvs \
         core-wells core-wiring kit-rules model trim-table plots overload steps supply_sweep clean
 
-all: netlist build/ladder.param build/dac.sch
+all: netlist build/ladder.param build/dac.sch $(MODEL_BENCH)
 
 # Versions of the tools and the kit; stops on a missing one
 tools:
@@ -48,6 +49,20 @@ build/ladder.param: design/ladder.dat scripts/ladder.tcl
 build/dac.sch: cells/dac.tcl
 	mkdir -p build
 	tclsh cells/dac.tcl $@
+
+# The model's Verilator bench, built once for every model run, which
+# passes its own parameter file with +volgmlp_parameters. Only the binary
+# is kept, since the compiler's headers take 140 MB. At -O2 the bench runs
+# in half the time of Verilator's default -Os and prints the same lines.
+$(MODEL_BENCH): model/volgmlp.sv model/volgmlp_bench.sv Makefile
+	rm -rf build/model_bench
+	mkdir -p build/model_bench
+	verilator --binary --timing -Wall --no-sched-zero-delay --top-module volgmlp_bench \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	  -Mdir build/model_bench/objects -o bench model/volgmlp.sv model/volgmlp_bench.sv \
+	  > build/model_bench/verilator.log 2>&1 || { cat build/model_bench/verilator.log; exit 1; }
+	mv build/model_bench/objects/bench $@
+	rm -rf build/model_bench/objects
 
 # ----------------------------------------------------------------------------
 # Drawn core: layout and its LVS netlist

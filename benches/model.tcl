@@ -416,16 +416,17 @@ puts [format "model_buffer_gain = %.5f" $buffer_gain]
 # ----------------------------------------------------------------------------
 # Verilator bench of the model
 # ----------------------------------------------------------------------------
-set build [file join $workdir verilator]
-file delete -force $build
-if {[catch {exec verilator --binary --timing -Wall --no-sched-zero-delay \
-        -GPARAMETERS=\"$parameters\" --top-module volgmlp_bench -Mdir $build -o bench \
-        [file join $root model volgmlp.sv] [file join $root model volgmlp_bench.sv] \
-        > [file join $workdir verilator.log] 2>@1} message]} {
-    fail "verilator failed ($message); see [file join $workdir verilator.log]"
+# make all builds the bench once; a bench older than the model's sources
+# would judge an old model, so it fails the run.
+set bench [file join $root build model_bench bench]
+if {![file executable $bench]} { fail "no model bench at $bench; make all builds it" }
+foreach source {volgmlp.sv volgmlp_bench.sv} {
+    if {[file mtime [file join $root model $source]] > [file mtime $bench]} {
+        fail "the model bench is older than model/$source; make all builds it again"
+    }
 }
 set bench_log [file join $workdir model_bench.log]
-if {[catch {exec [file join $build bench] > $bench_log 2>@1} message]} {
+if {[catch {exec $bench +volgmlp_parameters=$parameters > $bench_log 2>@1} message]} {
     fail "the model bench failed ($message); see $bench_log"
 }
 set handle [open $bench_log r]
