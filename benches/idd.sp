@@ -8,11 +8,12 @@
 
 * The bias current comes from the bench and is not counted; vmeter carries
 * only the macro's own VDD current.
+* Every source is at DC and the supply has no ramp, so the operating point
+* is the state that a transient starting from it would hold.
 .control
 set num_threads=1
-tran 100n 60u 0 100n
-meas tran idd_avg avg i(vmeter) from=40u to=60u
-let idd_ma = idd_avg*1e3
+op
+let idd_ma = i(vmeter)*1e3
 print idd_ma
 .endc
 .end
