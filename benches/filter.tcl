@@ -275,7 +275,9 @@ switch -- $mode {
             code $code range $range tone1_amp $amplitude tone1_freq $tone]]]
         append text ".control\n"
         append text "set num_threads=1\n"
-        append text "tran [expr {$period / 400.0}] [expr {4.0 * $period}] 0 [expr {$period / 400.0}]\n"
+        # A step of a two-hundredth period reads THD within 0.004 dB of a
+        # four-hundredth, and the ninth harmonic still gets 22 steps.
+        append text "tran [expr {$period / 200.0}] [expr {4.0 * $period}] 0 [expr {$period / 200.0}]\n"
         append text "fourier $tone v(outp,outn)\n"
         append text "let spectrum = fourier11\n"
         append text "let harmonics = sqrt(spectrum\[1\]\[2\]^2 + spectrum\[1\]\[3\]^2 + spectrum\[1\]\[4\]^2 + spectrum\[1\]\[5\]^2 + spectrum\[1\]\[6\]^2 + spectrum\[1\]\[7\]^2 + spectrum\[1\]\[8\]^2 + spectrum\[1\]\[9\]^2)\n"
