@@ -190,3 +190,46 @@ ran the bench without SIGNOFF_RANGE, and the bench stopped. Without a
 range the bench now runs the block runs and the model's bench, which
 covers both ranges, and prints bench_failures only. The runs with a range
 still sweep the transistors and print fc_match_pct.
+
+16 Range 1 fast at range 0's code
+=================================
+
+At the code that trims range 0, range 1 read 1.05% fast at tt (code 29)
+and 2.30% fast at ff_hot (code 45), and 0.66% slow at ss_cold (code 63),
+all on the extracted core (``signoff sim benches/ratio.toml ratio``,
+commit da13da5). The node capacitance bench (benches/node_caps.tcl) showed
+each state node 1.6% to 2.8% above its ladder value in the 1 MHz range and
+0.2% to 0.6% above in the 250 kHz range. The cause is the bottom net of
+each bank's switched plates. In the 1 MHz range it floats, and its Metal5
+capacitance to the substrate (66 fF for the L2 bank to 192 fF for the C3
+bank, per side) stays on the node in series with the 3C plates. Removing
+those wiring capacitors from the extraction moved the tt figure from
++1.05% to -0.85%, while the switches' junctions moved it by 0.004%. The
+250 kHz range adds a smaller load of its own: the node's coupling to that
+bottom net and the plate side of the bridge switches.
+
+The sizing now takes both from the node capacitance run: c_range0 and
+c_range1 in design/ladder.dat come off the fixed and switched plates, so
+both totals are C and 4C within 0.05% at tt. Two effects that are not
+capacitance remain. The output buffers' input conductance (-0.22 uS at
+1 MHz, -0.014 uS at 250 kHz) and the elements' phase lift the 1 MHz
+cutoff by 0.67% at equal capacitance, which range1_scale takes out. The
+MIM corners scale the plates by 10% but not the elements, the CMFB or the
+wiring (about 12% of each node in range 0 and 3% in range 1), so the ratio
+moves by about 1.2% between tt and either extreme corner. That part is not
+fixed; the range ratio attempts record it.
+
+17 Zeros below the prototype
+============================
+
+With the element output taken as nil, the trimmed zeros at tt sat at
+-0.67% and -0.84% of the prototype's 1.589 and 2.387 fc in range 0. The
+gm_cell_cap block bench reads 10.0 fF per element output at tt and
+10.3 fF at ff_hot, now in design/ladder.dat. Once the node totals were
+exact (section 16), the zeros read 1.5672 and 2.3490 fc in range 0 and
+1.5765 and 2.3651 fc in range 1 (``signoff sim signoff/volgmlp.toml trim
+--corner tt``), because the effects that lift the cutoff in section 16
+lift it against the zeros as well, more in range 0. Each bridge now has a
+scale per range (zero_c2_range0 and the like), and the capacitance that a
+bridge gives up goes to the banks at both its ends, so every node total is
+kept.

@@ -11,12 +11,17 @@ namespace eval ladder {
         g0 fc_range0 fc_range1
         c_element_output c_element_input c_cmfb c_buffer_input
         c_wire_v1 c_wire_i2 c_wire_v3 c_wire_i4 c_wire_v5
+        c_range0_v1 c_range0_i2 c_range0_v3 c_range0_i4 c_range0_v5
+        c_range1_v1 c_range1_i2 c_range1_v3 c_range1_i4 c_range1_v5
+        range1_scale zero_c2_range0 zero_c2_range1 zero_c4_range0 zero_c4_range1
         vov kprime_n kprime_p gm_ln gm_lp gm_cbal
         cmfb_cross cmfb_length unit_max
     }
     variable parasitic_keys {
         c_element_output c_element_input c_cmfb c_buffer_input
         c_wire_v1 c_wire_i2 c_wire_v3 c_wire_i4 c_wire_v5
+        c_range0_v1 c_range0_i2 c_range0_v3 c_range0_i4 c_range0_v5
+        c_range1_v1 c_range1_i2 c_range1_v3 c_range1_i4 c_range1_v5
     }
 
     # Element pairs: name, input state, output node
@@ -45,6 +50,9 @@ namespace eval ladder {
     }
 
     variable bridges {c2 c4}
+
+    # Nodes that each bridge joins
+    variable bridge_ends {c2 {V1 V3} c4 {V3 V5}}
 
     # Placed L2 capacitor of range 0, the smallest integrator capacitor
     variable l2_placed_min 2.0e-12
@@ -150,25 +158,50 @@ proc ladder::unit_capacitance {data fc} {
 proc ladder::size {data} {
     variable banks
     variable bridges
+    variable bridge_ends
     variable l2_placed_min
 
     set cu0 [unit_capacitance $data [dict get $data fc_range0]]
     set cu1 [unit_capacitance $data [dict get $data fc_range1]]
     set result [dict create]
 
-    # Grounded banks
+    # Node and bridge totals of each range. A bridge trimmed for its zero
+    # hands the capacitance that it loses to the banks at both its ends,
+    # so every node total stays as the ladder sets it.
+    set bridge_total [dict create]
+    set node_extra   [dict create]
+    foreach r {0 1} cu [list $cu0 $cu1] {
+        set scale [expr {$r == 1 ? [dict get $data range1_scale] : 1.0}]
+        foreach {prefix value node} $banks { dict set node_extra $r $node 0.0 }
+        foreach name $bridges {
+            set norm [dict get $data $name]
+            set zero [dict get $data zero_${name}_range$r]
+            dict set bridge_total $r $name [expr {$norm * $cu * $zero * $scale}]
+            foreach node [dict get $bridge_ends $name] {
+                dict set node_extra $r $node [expr {[dict get $node_extra $r $node]
+                                                    + $norm * $cu * (1.0 - $zero) * $scale}]
+            }
+        }
+    }
+
+    # Grounded banks. Each range's own parasitic is taken from its plates,
+    # so the totals stay exactly C and 4C.
     foreach {prefix value node} $banks {
         set norm     [dict get $data $value]
         set cp       [parasitic $data $node]
-        set fixed    [expr {$norm * $cu0 - $cp}]
-        set switched [expr {$norm * ($cu1 - $cu0)}]
+        set range0   [dict get $data c_range0_[string tolower $node]]
+        set range1   [dict get $data c_range1_[string tolower $node]]
+        set total0   [expr {$norm * $cu0 + [dict get $node_extra 0 $node]}]
+        set total1   [expr {$norm * $cu1 * [dict get $data range1_scale] + [dict get $node_extra 1 $node]}]
+        set fixed    [expr {$total0 - $cp - $range0}]
+        set switched [expr {$total1 - $cp - $range1 - $fixed}]
         if {$fixed <= 0} {
             error [format "%s fixed capacitor is %.4f pF after parasitic subtraction" \
                 $prefix [expr {$fixed * 1e12}]]
         }
         set units [expr {int(ceil($norm * $cu0 / [dict get $data unit_max] - 1e-9))}]
         dict set result $prefix [list fixed $fixed switched $switched parasitic $cp \
-            units $units]
+            range0 $range0 range1 $range1 units $units]
     }
 
     set placed [dict get $result cl2 fixed]
@@ -182,8 +215,9 @@ proc ladder::size {data} {
     foreach name $bridges {
         set norm  [dict get $data $name]
         set units [expr {int(ceil($norm * $cu0 / [dict get $data unit_max] - 1e-9))}]
-        dict set result $name [list fixed [expr {$norm * $cu0}] \
-            switched [expr {$norm * ($cu1 - $cu0)}] units $units]
+        set fixed [dict get $bridge_total 0 $name]
+        dict set result $name [list fixed $fixed \
+            switched [expr {[dict get $bridge_total 1 $name] - $fixed}] units $units]
     }
 
     # gm_cell composite, kn = kp = 4 k_eff
@@ -227,10 +261,12 @@ proc ladder::write_param {path source data result} {
     lappend lines ".param [join $wires { }]"
     foreach {prefix value node} $banks {
         set bank [dict get $result $prefix]
-        lappend lines [format ".param %-18s %-21s %-22s %s" \
+        lappend lines [format ".param %-18s %-21s %-22s %-19s %-19s %s" \
             ${prefix}_fixed=[pico [dict get $bank fixed]] \
             ${prefix}_switched=[pico [dict get $bank switched]] \
             ${prefix}_parasitic=[pico [dict get $bank parasitic]] \
+            ${prefix}_range0=[pico [dict get $bank range0]] \
+            ${prefix}_range1=[pico [dict get $bank range1]] \
             ${prefix}_units=[dict get $bank units]]
     }
     foreach name $bridges {

@@ -19,6 +19,7 @@ DATA   = ROOT / "design" / "ladder.dat"
 RANGES = {0: 1.0e6, 1: 250.0e3}
 ZEROS  = (1.589, 2.387)
 BANKS  = ("c1", "cl2", "c3", "cl4", "c5")
+BRIDGE_ENDS = {"c2": ("c1", "c3"), "c4": ("c3", "c5")}
 SCALE  = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6}
 
@@ -66,18 +67,36 @@ def param(param_file):
 # gm-C ladder model
 # ============================================================================
 
-def state_matrices(param, range_index, gyrator_scale=1.0):
-    """Return C, G and b of C x' = -G x + b vin, states V1 I2 V3 I4 V5."""
+def state_matrices(param, range_index, gyrator_scale=1.0, corrected=False):
+    """Return C, G and b of C x' = -G x + b vin, states V1 I2 V3 I4 V5.
+
+    Unless corrected is set, the corrections of ladder.dat (range 1 scale,
+    bridge scales for the zeros) are taken out again, so the prototype's
+    response is expected."""
     node = {}
     for prefix in BANKS:
         node[prefix] = param[f"{prefix}_fixed"] + param[f"{prefix}_parasitic"]
         if range_index == 1:
-            node[prefix] += param[f"{prefix}_switched"]
+            node[prefix] += param[f"{prefix}_switched"] + param[f"{prefix}_range1"]
+        else:
+            node[prefix] += param[f"{prefix}_range0"]
     bridge = {}
     for name in ("c2", "c4"):
         bridge[name] = param[f"{name}_fixed"]
         if range_index == 1:
             bridge[name] += param[f"{name}_switched"]
+
+    if not corrected:
+        data = read_data(DATA)
+        scale = data["range1_scale"] if range_index == 1 else 1.0
+        for name, ends in BRIDGE_ENDS.items():
+            zero = data[f"zero_{name}_range{range_index}"]
+            handed = bridge[name] * (1.0 / zero - 1.0)
+            bridge[name] += handed
+            for prefix in ends:
+                node[prefix] -= handed
+        node = {prefix: value / scale for prefix, value in node.items()}
+        bridge = {name: value / scale for name, value in bridge.items()}
 
     c2, c4 = bridge["c2"], bridge["c4"]
     capacitance = np.array([
@@ -109,9 +128,9 @@ def ladder_response(param, range_index, freqs, gyrator_scale=1.0):
     return states[:, 4, 0]
 
 
-def ladder_zeros(param, range_index, gyrator_scale=1.0):
+def ladder_zeros(param, range_index, gyrator_scale=1.0, corrected=False):
     """Transmission zeros in Hz, from the singular points of the system matrix."""
-    capacitance, conductance, drive = state_matrices(param, range_index, gyrator_scale)
+    capacitance, conductance, drive = state_matrices(param, range_index, gyrator_scale, corrected)
     pencil_a = np.zeros((6, 6))
     pencil_b = np.zeros((6, 6))
     pencil_a[:5, :5] = conductance
@@ -195,11 +214,14 @@ def test_gm_cell_sizes(param):
 
 
 def test_switched_is_three_fixed_totals(param):
-    for prefix in BANKS:
-        total = param[f"{prefix}_fixed"] + param[f"{prefix}_parasitic"]
-        assert param[f"{prefix}_switched"] == pytest.approx(3 * total, rel=1e-3)
-    for name in ("c2", "c4"):
-        assert param[f"{name}_switched"] == pytest.approx(3 * param[f"{name}_fixed"], rel=1e-3)
+    # With the corrections taken out, every total of range 1 is four times
+    # its total of range 0, parasitics of either range included.
+    range0 = state_matrices(param, 0)[0]
+    range1 = state_matrices(param, 1)[0]
+    assert np.allclose(range1, 4.0 * range0, rtol=1e-3, atol=0.0)
+    plain = state_matrices(param, 1, corrected=True)[0]
+    assert not np.allclose(plain, 4.0 * state_matrices(param, 0, corrected=True)[0],
+                           rtol=1e-3, atol=0.0)
 
 
 def test_units_stay_below_largest_unit(param):
@@ -207,7 +229,8 @@ def test_units_stay_below_largest_unit(param):
     for prefix in BANKS + ("c2", "c4"):
         units = param[f"{prefix}_units"]
         assert units == int(units) and units >= 1, prefix
-        total = param[f"{prefix}_fixed"] + param.get(f"{prefix}_parasitic", 0.0)
+        total = (param[f"{prefix}_fixed"] + param.get(f"{prefix}_parasitic", 0.0)
+                 + param.get(f"{prefix}_range0", 0.0))
         assert total / units <= data["unit_max"] * (1 + 1e-9), prefix
         assert param[f"{prefix}_switched"] / (3 * units) <= data["unit_max"] * (1 + 1e-9), prefix
         assert total / (units - 1) > data["unit_max"] if units > 1 else True, prefix
@@ -261,11 +284,22 @@ def test_doubled_gyrators_are_caught(param, range_index):
     assert response_failures(param, range_index, gyrator_scale=2.0) != []
 
 
+def test_corrections_move_zeros_and_range_1(param):
+    data = read_data(DATA)
+    for range_index, fc in RANGES.items():
+        scale = data["range1_scale"] if range_index == 1 else 1.0
+        plain = ladder_zeros(param, range_index) / fc
+        moved = ladder_zeros(param, range_index, corrected=True) / fc
+        for index, name in enumerate(("c2", "c4")):
+            zero = data[f"zero_{name}_range{range_index}"]
+            assert moved[index] == pytest.approx(plain[index] / math.sqrt(zero) / scale, rel=2e-3, abs=0.0)
+
+
 def test_model_zeros_follow_bridges(param):
     g0 = param["g0"]
-    cl2 = param["cl2_fixed"] + param["cl2_parasitic"]
+    cl2 = param["cl2_fixed"] + param["cl2_parasitic"] + param["cl2_range0"]
     expected = g0 / math.sqrt(cl2 * param["c2_fixed"]) / (2 * math.pi)
-    assert ladder_zeros(param, 0)[0] == pytest.approx(expected, rel=1e-3)
+    assert ladder_zeros(param, 0, corrected=True)[0] == pytest.approx(expected, rel=1e-3)
 
 
 # ============================================================================
