@@ -61,6 +61,7 @@ layout: build/gds/volgmlp_core.gds build/lvs/volgmlp_core.spice
 
 build/gds/volgmlp_core.gds: layout/volgmlp_core.tcl $(CORE_SOURCES)
 	rm -rf build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/volgmlp_core.tcl </dev/null
 	test -s $@
 
