@@ -6,20 +6,24 @@ S {}
 E {}
 T {cap_bank -- grounded integrator capacitor, C or 4C} 0 -520 0 0 0.5 0.5 {}
 T {RANGE_H high switches the bottom plate of CSW to VSS and adds it to
-the node. In the 1 MHz range the bottom plate floats on the off switch,
-so only the switch's junction capacitance stays on the node.} 0 -470 0 0 0.25 0.25 {}
+the node. In the 1 MHz range the bottom net floats on the off switch,
+and its capacitance to the substrate (Metal5 plates and the switch's
+junction) stays on the node in series with CSW. The ladder's sizing
+takes it off CFIX as each node's range 0 capacitance.} 0 -470 0 0 0.25 0.25 {}
 T {CFIX is units square MIM plates and CSW three
 times as many, so both sit in one array; the
 plates are sized from 1.5 fF/um2 plus 40 aF/um of edge} 300 -330 0 0 0.25 0.25 {}
-T {W scales with CSW: 1.2 um per pF at L = 0.45 um
-keeps the switch pole above 75 MHz at ss_cold
-(88 ohm for the 22 pF of the largest bank)} 300 -160 0 0 0.25 0.25 {}
+T {W scales with CSW: 4.8 um per pF at L = 0.45 um,
+11 ohm at tt and 13.5 ohm at ff_hot for the 26 pF
+of the C3 bank. Its resistance in series with CSW
+is a loss of the 250 kHz range alone: at 1.2 um
+per pF that range sagged 0.33 dB at 0.95 fc (tt)} 300 -160 0 0 0.25 0.25 {}
 C {code_shown.sym} 400 -420 0 0 {name=sizes only_toplevel=false value="
 * unit plate side of a square MIM: 1.5 fF/um2 of area, 40 aF/um of edge
 .param units_switched = '3*units'
 .param side_fixed     = '(sqrt(2.56e-20 + 6e-3*fixed/units) - 1.6e-10)/3e-3'
 .param side_switched  = '(sqrt(2.56e-20 + 6e-3*switched/units_switched) - 1.6e-10)/3e-3'
-.param w_switch       = 'max(2e-6, switched*1.2e6)'
+.param w_switch       = 'max(2e-6, switched*4.8e6)'
 "}
 C {iopin.sym} 40 -380 0 0 {name=p1 lab=TOP}
 C {iopin.sym} 40 -350 0 0 {name=p2 lab=RANGE_H}
