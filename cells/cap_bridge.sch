@@ -12,7 +12,9 @@ plates at AGND. A floating plate would dump its charge error into V1
 and V3 at every range change.} 0 -520 0 0 0.25 0.25 {}
 T {W scales with CSW: 5 um per pF for each device
 keeps the pole of both gates in series above 75 MHz
-at ss_cold} 420 -330 0 0 0.25 0.25 {}
+at ss_cold (98 MHz). Gates four times wider moved
+the 250 kHz passband by 0.01 dB, so no wider gate
+is drawn; wider ones no longer fit the slot} 420 -330 0 0 0.25 0.25 {}
 C {code_shown.sym} 420 -480 0 0 {name=sizes only_toplevel=false value="
 * unit plate side of a square MIM: 1.5 fF/um2 of area, 40 aF/um of edge
 .param units_switched = '3*units'
