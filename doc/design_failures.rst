@@ -255,23 +255,30 @@ each bank's switched plates. In the 1 MHz range it floats, and its Metal5
 capacitance to the substrate (66 fF for the L2 bank to 192 fF for the C3
 bank, per side) stays on the node in series with the 3C plates. Removing
 those wiring capacitors from the extraction moved the tt figure from
-+1.05% to -0.85%, while the switches' junctions moved it by 0.004%. The
-250 kHz range adds a smaller load of its own: the node's coupling to that
-bottom net and the plate side of the bridge switches.
++1.05% to -0.85%. The 250 kHz range adds a smaller load of its own, the
+node's coupling to that bottom net and the plate side of the bridge
+switches.
 
-The sizing now takes both from the node capacitance run: c_range0 and
-c_range1 in design/ladder.dat come off the fixed and switched plates, so
-both totals are C and 4C within 0.05% at tt. Two effects that are not
-capacitance remain. The output buffers' input conductance (-0.22 uS at
-1 MHz, -0.014 uS at 250 kHz) and the elements' phase lift the 1 MHz
-cutoff by 0.67% at equal capacitance, which range1_scale takes out. The
-MIM corners scale the plates by 10% but not the elements, the CMFB or the
-wiring (about 12% of each node in range 0 and 3% in range 1), so the ratio
-moves by about 1.2% between tt and either extreme corner. That part is not
-fixed; the range ratio attempts record it.
+The sizing now takes both from the node capacitance bench. The values
+c_range0 and c_range1 in design/ladder.dat come off the fixed and the
+switched plates, and every node total reads within 0.03% of C and 4C at
+tt (``signoff sim benches/ratio.toml node_caps --corner tt``, commit
+8ebc00c). The wider bank switches of section 19 add 17 to 32 fF per node
+to the floating net, and the range 0 values include them. A fitted
+range1_scale of 0.9898 takes out what is not capacitance. Range 1 then
+reads +0.15% against range 0 at tt, and -0.21% to +0.40% in the ten
+mismatch samples (``signoff sim signoff/volgmlp.toml trim --corner tt
+--at range=0 --at cm_offset=0 -j 2``, commit 82fd748).
 
-18 Zeros below the prototype
-============================
+The MIM corners scale the plates by 10% but not the elements, the CMFB,
+the wiring or the floating net. These are 12% to 25% of a grounded node
+in range 0 and 3% to 6% in range 1, so the ratio reads +1.68% at ff_hot
+and -0.60% at ss_cold (the same bench with ``--samples 0``, commit
+82fd748). That part is not fixed. The range ratio attempts
+record what was tried.
+
+18 Zeros away from the prototype
+================================
 
 With the element output taken as nil, the trimmed zeros at tt sat at
 -0.67% and -0.84% of the prototype's 1.589 and 2.387 fc in range 0. The
@@ -284,3 +291,71 @@ lift it against the zeros as well, more in range 0. Each bridge now has a
 scale per range (zero_c2_range0 and the like), and the capacitance that a
 bridge gives up goes to the banks at both its ends, so every node total is
 kept.
+
+The narrower crossed CMFB elements of section 16 lowered the pole Q and
+so the measured cutoff, and the zeros rose to 1.6029 and 2.4114 fc in
+range 0 and 1.6093 and 2.4233 fc in range 1 at tt (commit bc1fd94). The
+scales were fitted again. The zeros move up from tt to ff_hot by 0.8% and
+1.0% in range 0 and by 0.6% in range 1. The ladder model puts 0.2% and
+0.4% of that in range 0 on the MIM corner, which scales the bridges fully
+and the nodes less. No scale meets the centred rows at both corners in
+range 0, so the scales put the zeros of both ranges 0.1% to 0.3% below
+the prototype's at tt, where the mismatch rows are judged. The following
+table gives the trimmed zeros in fc (``signoff sim signoff/volgmlp.toml
+trim --corner C --at range=R --at cm_offset=0 --samples 0``, commit
+82fd748).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Code
+     - notch_1_fc
+     - notch_2_fc
+   * - tt
+     - 0
+     - 28
+     - 1.5862 (-0.18%)
+     - 2.3828 (-0.18%)
+   * - ff_hot
+     - 0
+     - 45
+     - 1.5989 (+0.62%)
+     - 2.4072 (+0.85%)
+   * - tt
+     - 1
+     - 28
+     - 1.5845 (-0.28%)
+     - 2.3830 (-0.17%)
+   * - ff_hot
+     - 1
+     - 44
+     - 1.5933 (+0.27%)
+     - 2.3968 (+0.41%)
+
+19 Range 1 passband sag from the bank switches
+==============================================
+
+At commit bc1fd94 the trimmed passband of range 1 sagged 0.33 dB below
+the prototype at 0.95 fc at tt, against 0.07 dB in range 0 (``signoff sim
+signoff/volgmlp.toml trim --corner tt --at range=1``). Range 1 alone has a
+switch in series with each bank's switched plates, and at 1.2 um per pF
+its resistance gave the plates a time constant of 1.2 ns at tt and 1.4 ns
+at ff_hot. The bank switches are now 4.8 um per pF, and the sag is
+0.24 dB at tt, 0.40 dB at ff_hot and 0.02 dB at ss_cold (commit 82fd748).
+Wider
+bridge gates take off only 0.01 dB. The rest of the sag comes from the
+elements' excess phase and the output buffers' negative input
+conductance, which raise the pole Q four times more in range 0 than in
+range 1, while the crossed CMFB elements are set for range 0. The row
+stays unmet at ff_hot in range 1, and the attempts record it.
+
+20 Layout kept after a failed layout script
+===========================================
+
+When layout/volgmlp_core.tcl stopped (bridge gates that no longer fit
+their slot), Magic left the previous GDS in place and the layout rule's
+size test passed it. The LVS netlist was new, so the core was simulated
+from an extraction that no longer matched the schematic. The rule now
+removes the GDS before Magic runs (commit 0691281).
