@@ -52,7 +52,9 @@ session_open session "$text.end\n"
 
 # Sweep points lie on one grid of 250 points a decade from fc/100 (the
 # final sweep doubles it), so a window holds the very points of the whole
-# span and gives the same cutoff. ngspice spaces floor(decades x density)
+# span and gives the same cutoff. The final sweep stays dense over the
+# whole span because a sweep's cost is its operating point: of 64 s of a
+# search at tt, the AC points took 7.4 s. ngspice spaces floor(decades x density)
 # steps evenly from start to stop, so on_grid puts every stop on the grid,
 # a hair above it.
 set grid_start [expr {$fnominal / 100.0}]

@@ -578,11 +578,11 @@ against extracted, at the code that the model picks.
 
 The filter core (gm_cells, CMFB cells, banks, bridges and their switches)
 is drawn as one cell, volgmlp_core, by layout/volgmlp_core.tcl. It
-measures 1251.6 um by 602.8 um (754,464 um2) and holds 170,910 um2 of MIM
-with its dummy plates (``make layout``). That is 97.8% of 174,800 um2,
+measures 1251.6 um by 602.8 um (754,464 um2) and holds 168,334 um2 of MIM
+with its dummy plates (``make layout``). That is 96.3% of 174,800 um2,
 the kit's recommended MIM total for a whole chip (rule MIM.gR). The kit's
 deck checks that rule per cell, so no check sees the sum on a chip. A chip
-that places this macro keeps 3,890 um2 of MIM for everything else on the
+that places this macro keeps 6,466 um2 of MIM for everything else on the
 die, or waives MIM.gR. The core has no DRC error and matches its
 schematic in LVS (signoff/volgmlp_core.toml). The project's own
 script finds no violation of LU.b and the wide-metal spacing rules on it

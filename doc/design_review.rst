@@ -174,7 +174,7 @@ configuration is named. Section 2 lists the runs.
      - The banks and balancing capacitors take about 86% of the kit's
        recommended MIM total.
      - low
-     - CBAL reduced (C2). The drawn core holds 170,910 um2 of MIM with
+     - CBAL reduced (C2). The drawn core holds 168,334 um2 of MIM with
        6 um dummy plates, within the kit's recommended 174,800 um2.
        Full-size dummies would not fit, so the edge plates of each array
        lack a full-size neighbour.
@@ -342,3 +342,192 @@ steps`` run the whole circuit at tt, and ``make supply_sweep`` finds the
 lowest supply per process and temperature. Their figures are recorded in
 volgmlp block bench results and volgmlp operating region, each with the
 circuit it ran on.
+
+3 Second release plan and second landing
+========================================
+
+The plan's additions for the second release were reviewed by reading and
+hand calculation (P1 to P8). The drawn core, the model and the documents
+were then reviewed by reading, by single-bench runs at one corner, by a
+trial of the README as a new user would make it, and by a clean-clone CI
+run (R1 to R5, N1 to N5, K1 to K6). R1 to R5 here are not those of
+section 1.
+
+The table gives each finding, its state, the fix, and the row or run that
+covers it. Findings that go with the power-down and tuning releases are
+marked as open there, with the part that carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Id
+     - Finding
+     - State
+     - Fix
+     - Row or run
+   * - P1
+     - The tuning master integrates every DC error current with the wanted
+       one, and the CMFB error alone is 23% of it.
+     - open
+     - Chopped integration, a hold switch and a master CMFB without
+       crossed excess, built with the tuning loop.
+     - master-only bench of the tuning release.
+   * - P2
+     - Range 1 at range 0's code read 1.1% fast at tt and 2.4% fast at
+       ff_hot, so one code could not serve both ranges.
+     - open at ff_hot and ss_cold, three attempts
+     - The bottom net of the switched plates floats in range 0 and stays
+       on the node. The sizing now takes each range's node capacitance
+       from the extracted core (volgmlp design failures, section 17). The
+       ratio meets 0.5% at tt and in the ten samples. The MIM corners
+       leave ff_hot at +1.68% and ss_cold at -0.60%, which needs a load
+       that the MIM corner does not scale, switched in with range 1.
+     - row range_ratio and range_ratio_mismatch.
+   * - P3
+     - The first trial bit of the tuning search is decided while VGP still
+       rises after power-down ends.
+     - open
+     - A wait of 2^8 periods before the first trial and a LIMIT output,
+       built with the tuning loop.
+     - whole-loop rows of the tuning release.
+   * - P4
+     - The drawn core's MIM is 97.8% of the kit's recommended chip total,
+       and no check sees the sum on a chip.
+     - done for this release
+     - The README and the datasheet state the macro's MIM total, now
+       168,334 um2 or 96.3% of MIM.gR, as an integration limit. The tuning master's capacitor is
+       sized with the tuning loop.
+     - make layout prints the MIM area (datasheet, section 8).
+   * - P5
+     - CI took 44 min on 8 cores against 25, and later rows add runs.
+     - done
+     - One ngspice session per trim run with searches near the -1 dB
+       crossing, shorter transients, narrower stability sweeps, CPU time
+       printed per configuration.
+     - .ci/run prints the CPU time of the whole run and of each signoff
+       run (README, section 3).
+   * - P6
+     - A latch-type level shifter keeps its last state with VDDD absent.
+     - open
+     - A VDDD detector that holds PD at 1, built with the 1.2 V interface.
+     - PD-high supply current row of the power-down release.
+   * - P7
+     - The trim step bench switched all six bits on one ideal edge.
+     - open
+     - The bits driven through the level shifters, with the 1.2 V
+       interface.
+     - make steps, recorded.
+   * - P8
+     - The tuning master has no enable and draws current with TUNE low.
+     - open
+     - A MEN pin from the controller, with the tuning loop.
+     - supply current rows with TUNE low and high.
+   * - R1
+     - The CM DC gain-margin row printed the DC gain of the V1 loop, which
+       has no right-half-plane pole.
+     - done
+     - The margin is taken only from the I2, V3 and I4 loops, which have
+       T(0) < 0. The V1 and V5 loops print their DC loop gain under names
+       of their own.
+     - row cm_gain_margin.
+   * - R2
+     - All five CM loops were excited at once through the shared lines.
+     - done
+     - One core with each loop excited alone in its own analysis, the
+       others at zero.
+     - row pm_cmfb.
+   * - R3
+     - The held-high start-up ran with 1 Gohm from every node to ground,
+       so its final state was judged on another circuit.
+     - done
+     - The held-high start adds no shunt of its own. The final state is
+       judged per state pair against AGND, and a VG line on its rail is
+       told from a latch by its buffer's demand. A planted wrong CMFB
+       pair still reads as a latch.
+     - row startup; make startup-latch.
+   * - R4
+     - The zeros sat 0.67% and 0.84% below the prototype at tt, and three
+       mismatch samples left the 1% window.
+     - open at ff_hot
+     - The element output capacitance (10.0 fF at tt) is measured by the
+       gm_cell_cap bench and used, and each bridge has a scale per range.
+       The zeros sit within 0.3% at tt in both ranges. From tt to ff_hot
+       they rise 0.8% to 1.0% in range 0.
+     - rows zero_low_centred, zero_high_centred, zero_low_mismatch and
+       zero_high_mismatch.
+   * - R5
+     - Device comments of gm_cell.sch and cap_bank.sch and the datasheet's
+       offset bench carried stale sizes and names.
+     - done
+     - Each comment gives the built size and its reason. The datasheet
+       calls the offset bench an operating point.
+     - reading of cells/*.sch and the datasheet.
+   * - N1
+     - The project's copy of the locked limits differed from the lock.
+     - done
+     - Copied byte for byte.
+     - signoff's lock check.
+   * - N2
+     - The slow-corner pending rows did not say what their attempt records
+       say.
+     - done
+     - Each row gives what its three records found. The zero and
+       low-supply rows say that they follow from the cutoff miss and have
+       no records of their own.
+     - reading of signoff/pending against doc/attempts.
+   * - N3
+     - make main ran every trim row with its samples and printed nothing
+       for 40 minutes.
+     - done
+     - make main runs the typical trim and rejection in both ranges and
+       prints each run's figures as it ends.
+     - make main on a clean clone (README, section 3).
+   * - N4
+     - .ci/run checked none of the tools, and CI did not run the stand-in
+       of the well_junctions row.
+     - done
+     - scripts/tools.sh prints each tool's version and stops naming what
+       is missing. The row names signoff/volgmlp_wells.toml, which CI
+       runs.
+     - .ci/run log.
+   * - N5
+     - The macro's MIM total against MIM.gR stood only in a pending row.
+     - done
+     - Stated in the README and the datasheet as an integration limit.
+     - reading.
+   * - K1
+     - The kit-rule tests checked the width bounds on one side only.
+     - done
+     - A case on each side of every width, run, space and distance bound.
+     - pytest, tests/test_kit_rules.py.
+   * - K2
+     - LU.b was measured in an octagon metric.
+     - done
+     - True distance, with diagonal cases at 19.9 and 20.1 um.
+     - pytest; make kit-rules.
+   * - K3
+     - Metal1's spacing beside wide metal (M1.f) was not measured.
+     - done
+     - M1.f measured as for Metal2 to Metal5.
+     - make kit-rules.
+   * - K4
+     - The core's layout script plans channel tracks from the netlist.
+     - open
+     - Literal placement and route tables, with the drawn blocks of the
+       power-down release.
+     - line count of layout/volgmlp_core.tcl; LVS.
+   * - K5
+     - The model's differential offset was a hard-coded nil.
+     - done
+     - Stated as not modelled in the model and the datasheet, since it
+       comes from mismatch alone.
+     - reading of benches/model.tcl and the datasheet, section 7.
+   * - K6
+     - The model table's code at ss_cold is one of many codes with the
+       same cutoff.
+     - done
+     - The model bench prints the span of codes within 0.1% of the chosen
+       code's cutoff, and the datasheet says that every code gives the
+       same cutoff at ss_cold.
+     - model bench; datasheet, section 7.

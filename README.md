@@ -91,10 +91,10 @@ The drawn core alone is judged by signoff/volgmlp_core.toml. It has no
 DRC error and matches its schematic in LVS, and the core bench reads an
 attenuation of 55.1 dB at least (55.35 and 55.12 dB at tt) at the three
 locked corners in both ranges, against 40 dB. `make layout` gives the
-core as 1251.6 um by 602.8 um (754,464 um2), with 170,910 um2 of MIM
-including its dummy plates. That is 97.8% of 174,800 um2, the kit's
+core as 1251.6 um by 602.8 um (754,464 um2), with 168,334 um2 of MIM
+including its dummy plates. That is 96.3% of 174,800 um2, the kit's
 recommended MIM total for a whole chip (rule MIM.gR), which the kit's deck
-checks per cell only. A chip that places this macro keeps 3,890 um2 of MIM
+checks per cell only. A chip that places this macro keeps 6,466 um2 of MIM
 for everything else on the die, or waives MIM.gR. The picture is
 doc/volgmlp_core.png, drawn by
 layout/volgmlp_core_png.rb.
