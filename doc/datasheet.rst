@@ -519,7 +519,11 @@ every code. At each code it checks the settled DC gain within 0.01% of
 full scale, finds the cutoff by tones, and checks that the cutoff does not
 fall as the code rises. It checks the 4:1 ratio of the ranges within 3% at
 every code and stops on a NaN output. The following figures are model
-against extracted, at the code that the model picks.
+against extracted, at the code that the model picks. At ss_cold the VG
+lines sit on their rails at every code, so every code gives the same
+cutoff there, and the code shown is one of that span. The model bench
+prints the span as the codes whose model cutoff lies within 0.1% of the
+chosen code's.
 
 .. list-table::
    :header-rows: 1

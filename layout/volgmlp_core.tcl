@@ -1111,7 +1111,9 @@ proc draw_bank_wiring {item halves} {
     dict for {net track} $tracks {
         lassign $track y low high
         if {$net eq $bottom} {
-            hwire metal2 $y $low $x_exit 0.4
+            # The drain track runs on to the row's last finger, which the
+            # wide switches of the larger banks place beyond the exit.
+            hwire metal2 $y $low [expr {max($high, $x_exit)}] 0.4
             stack $x_exit $y 2 5
             set x_plate [expr {[cell_x $item 0] - [dict get $halves [list 0 [dict get $shape middle]]]}]
             rect metal5 [expr {$x_exit - 0.5}] [expr {$y - 1.0}] [expr {$x_plate + 0.5}] [expr {$y + 1.0}]
