@@ -178,6 +178,14 @@ it. `make model` runs the model bench at the three locked corners,
 `make trim-table` at ss, tt and ff from -40 to 125 C, and `make plots`
 draws the datasheet's curves from the runs of `make model`.
 
+`make supply-ripple` runs the supply ripple bench (benches/supply_ripple.toml)
+at tt, ss_cold and ff_hot in both ranges, once without mismatch and once
+over ten fixed-seed samples, at the code that the trim bench finds at each
+corner. `make passband` draws doc/passband.png from the trim runs of a
+finished `signoff run signoff/volgmlp.toml`. `make startup-latch` applies
+a planted wrong CMFB pair to a copy of the project and shows that the
+start-up bench reads the latched core as not settled.
+
 `make blocks` runs the block benches at the three locked corners and
 `make crossings` at six corners where process, supply and passives cross,
 outside sign-off. `make overload` runs the whole circuit at tt with the
