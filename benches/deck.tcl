@@ -148,7 +148,11 @@ proc session_open {name text} {
     set session::log [open [file join $env(SIGNOFF_DIR) $name.log] w]
     set session::channel [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $session::channel -buffering line
-    session_run "set num_threads=1\nset wr_singlescale\noption klu"
+    # KLU at its default pivot threshold of 1e-3 takes the DAC trees'
+    # floating nodes for singular and fails about one operating point in
+    # three, each then rerun under the default solver. A threshold of 0.01
+    # found every one, with the same figures to the fourth digit.
+    session_run "set num_threads=1\nset wr_singlescale\noption klu\noption pivrel=0.01"
 }
 
 # Runs commands and returns what ngspice printed for them. A step whose

@@ -134,6 +134,7 @@ proc deck_sweep {code supply} {
     append text "set num_threads=1\n"
     append text "set wr_singlescale\n"
     append text "option klu\n"
+    append text "option pivrel=0.01\n"
     append text "ac dec 500 $grid_start [on_grid $grid_start $grid_stop 500]\n"
     append text "wrdata $path vdb(outp,outn)\n"
     append text ".endc\n.end\n"
