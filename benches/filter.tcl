@@ -95,9 +95,9 @@ proc whole_sweep {code sweep_range density} {
         [expr {$grid_start * $scale}] [expr {$grid_stop * $scale}]
 }
 
-# The search sweeps the whole span at the end codes, which gives the DC
-# gain there. Other codes sweep only from fc/6 to 3 fc, against the DC gain
-# interpolated between the ends by code. Across the codes the DC gain moves
+# The search sweeps the whole span at its first two codes, which gives the
+# DC gain there. Other codes sweep only from fc/6 to 3 fc, against the DC
+# gain interpolated between those two by code. Across the codes the DC gain moves
 # by less than 0.1 dB, and 0.01 dB of reference error moves the cutoff by
 # about 0.01%. A window without the cutoff falls back to the whole span.
 set searched [dict create]
@@ -204,7 +204,10 @@ proc rejection {code states} {
 # Trim search
 # ----------------------------------------------------------------------------
 report_core
-set found [trim::search cutoff $fnominal 0 63]
+# Search from the middle code and the code that the DAC's 3% step
+# predicts from it, which brackets the nominal in three or four sweeps
+# where a search from the ends takes six.
+set found [trim::search cutoff $fnominal 0 63 32 1.03]
 set code  [dict get $found code]
 puts "code = $code"
 if {[dict exists $found flat] && [dict get $found flat]} {

@@ -297,12 +297,23 @@ proc trim::interpolate {cache codes fnominal} {
     return $target
 }
 
-proc trim::search {evaluate fnominal lo hi} {
+proc trim::search {evaluate fnominal lo hi {start ""} {step ""}} {
     if {![string is integer -strict $lo] || ![string is integer -strict $hi] || $lo > $hi} {
         error "trim::search: code range '$lo'..'$hi' is not an ordered pair of integers"
     }
     if {![finite $fnominal] || $fnominal <= 0} {
         error "trim::search: nominal frequency '$fnominal' is not a positive number"
+    }
+    if {$start ne ""} {
+        if {![string is integer -strict $start] || $start < $lo || $start > $hi} {
+            error "trim::search: start code '$start' is not a code from $lo to $hi"
+        }
+        if {![finite $step] || $step <= 1.0} {
+            error "trim::search: step '$step' is not a cutoff ratio above 1"
+        }
+        if {$hi - $lo > 1} {
+            return [search_from $evaluate $fnominal $lo $hi $start $step]
+        }
     }
     set cache [dict create]
 
@@ -328,18 +339,121 @@ proc trim::search {evaluate fnominal lo hi} {
     if {$fnominal > $f_hi} {
         return [dict create code $hi fc $f_hi evaluations [dict size $cache] clipped 1]
     }
+    return [narrow $evaluate $fnominal $cache $lo $hi [list $lo $hi]]
+}
 
-    # Secant rounds on log fc, the first through the ends and then through
-    # the two latest codes, each code followed by its neighbour on the
-    # nominal's side. Near the top codes the cutoff bends over, so the
-    # local secant lands better than any curve through the ends. The DAC's taps are geometric, so the bracket is then
-    # often one code. Two rounds in a row that do not halve the bracket
-    # are followed by one bisection, so a poor guess cannot stall it. Every
-    # step keeps fc(below) < fnominal <= fc(above), so on a flat top the
-    # search moves below the top, to the rising part.
-    set below  $lo
-    set above  $hi
-    set latest [list $lo $hi]
+# Search from a start code and the code that the nominal step per code
+# predicts from it. Codes on the same side of the nominal are followed by
+# the secant through the two latest, at least one code further out, and
+# by the range end after two such moves, until the nominal is bracketed.
+# Start and prediction within 0.01% of each other take both ends as well,
+# and all four equal mark the top code flat, as a search from the ends does.
+proc trim::search_from {evaluate fnominal lo hi start step} {
+    set cache [dict create]
+    set f_start [evaluate_code $evaluate $start cache $fnominal]
+    set guess [expr {int(round($start + log($fnominal / $f_start) / log($step)))}]
+    if {$guess == $start} {
+        set guess [expr {$f_start < $fnominal ? $start + 1 : $start - 1}]
+    }
+    set guess  [expr {min(max($guess, $lo), $hi)}]
+    set f_guess [{*}$evaluate $guess]
+    if {[finite $f_guess] && [same $f_guess $f_start]} {
+        set known [dict create $start $f_start $guess $f_guess]
+        foreach end {lo hi} {
+            set code [set $end]
+            if {![dict exists $known $code]} {
+                dict set known $code [{*}$evaluate $code]
+            }
+            set f_$end [dict get $known $code]
+        }
+        if {[finite $f_lo] && [finite $f_hi] && [same $f_lo $f_start] && [same $f_hi $f_start]} {
+            return [dict create code $hi fc $f_hi evaluations [dict size $known] clipped 1 flat 1]
+        }
+        if {$fnominal > $f_hi} {
+            return [dict create code $hi fc $f_hi evaluations [dict size $known] clipped 1]
+        }
+        remember $lo $f_lo cache $fnominal
+        remember $hi $f_hi cache $fnominal
+        remember $guess $f_guess cache $fnominal
+        set latest [list $lo $hi]
+    } else {
+        remember $guess $f_guess cache $fnominal
+        set latest [list $start $guess]
+    }
+
+    # Outward moves until a code on each side of the nominal is known
+    set moves 0
+    while 1 {
+        set codes [lsort -integer [dict keys $cache]]
+        set below ""
+        set above ""
+        foreach code $codes {
+            if {[dict get $cache $code] < $fnominal} {
+                set below $code
+            } elseif {$above eq ""} {
+                set above $code
+            }
+        }
+        if {$below ne "" && $above ne ""} {
+            break
+        }
+        if {$below eq ""} {
+            set edge [lindex $codes 0]
+            if {$edge == $lo} {
+                set f_lo [dict get $cache $lo]
+                return [dict create code $lo fc $f_lo evaluations [dict size $cache] \
+                    clipped [expr {$fnominal < $f_lo}]]
+            }
+            set limit $lo
+            set outward -1
+        } else {
+            set edge [lindex $codes end]
+            if {$edge == $hi} {
+                return [dict create code $hi fc [dict get $cache $hi] \
+                    evaluations [dict size $cache] clipped 1]
+            }
+            set limit $hi
+            set outward 1
+        }
+        set target [interpolate $cache [lrange $latest end-1 end] $fnominal]
+        if {$target eq "" || $moves >= 2} {
+            set target $limit
+        }
+        set trial [expr {int(round($target))}]
+        if {$outward * ($trial - $edge) < 1} {
+            set trial [expr {$edge + $outward}]
+        }
+        if {$outward * ($trial - $limit) > 0} {
+            set trial $limit
+        }
+
+        # A flat top below the nominal clips at the top code, as from the ends
+        set f_trial [{*}$evaluate $trial]
+        if {$outward > 0 && [finite $f_trial] && $f_trial < $fnominal
+                && [same $f_trial [dict get $cache $edge]]} {
+            set evaluations [expr {[dict size $cache] + 1}]
+            if {$trial != $hi} {
+                set f_trial [{*}$evaluate $hi]
+                incr evaluations
+            }
+            return [dict create code $hi fc $f_trial evaluations $evaluations clipped 1]
+        }
+        remember $trial $f_trial cache $fnominal
+        lappend latest $trial
+        incr moves
+    }
+    return [narrow $evaluate $fnominal $cache $below $above $latest]
+}
+
+# Secant rounds on log fc inside a bracket, through the two latest codes,
+# each code followed by its neighbour on the nominal's side. Near the top
+# codes the cutoff bends over, so the local secant lands better than any
+# curve through the ends. The DAC's taps are geometric, so the bracket is
+# then often one code. Two rounds in a row that do not halve the bracket
+# are followed by one bisection, so a poor guess cannot stall it. Every
+# step keeps fc(below) < fnominal <= fc(above), so on a flat top the
+# search moves below the top, to the rising part.
+proc trim::narrow {evaluate fnominal cache below above latest} {
     set bisect 0
     set slow   0
     while {$above - $below > 1} {

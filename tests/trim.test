@@ -528,6 +528,112 @@ test search-4.9 {flat top case equals what its generator writes} -body {
 } -result 1
 
 # ============================================================================
+# trim::search from a start code
+# ============================================================================
+
+test start-1.1 {geometric taps: the start, the prediction and its neighbour} -body {
+    set ::calls {}
+    set result [trim::search [list counted $dac] 1e6 0 63 32 1.03]
+    list [dict get $result code] $::calls [dict get $result evaluations]
+} -result {8 {32 8 7} 3}
+
+test start-1.2 {the nearest code over a range of nominals} -body {
+    set misses {}
+    foreach fnominal {0.81e6 0.95e6 1.0e6 1.2e6 2.0e6 3.3e6 5.0e6} {
+        set found [dict get [trim::search $dac $fnominal 0 63 32 1.03] code]
+        set best  [nearest_code $dac $fnominal 0 63]
+        if {$found != $best} { lappend misses "$fnominal: $found not $best" }
+    }
+    set misses
+} -result {}
+
+test start-1.3 {step a third of the true one: the range end after two moves} -body {
+    set misses {}
+    foreach fnominal {0.85e6 1.0e6 3.0e6 4.5e6} {
+        set ::calls {}
+        set result [trim::search [list counted $dac] $fnominal 0 63 32 1.01]
+        set best [nearest_code $dac $fnominal 0 63]
+        if {[dict get $result code] != $best || [llength $::calls] > 9} {
+            lappend misses "$fnominal: code [dict get $result code] not $best, [llength $::calls] calls"
+        }
+    }
+    set misses
+} -result {}
+
+test start-1.4 {cutoff concave in log against the code} -body {
+    set misses {}
+    foreach fnominal {0.7e6 0.9e6 1.0e6 1.2e6 1.5e6} {
+        set response {power 0.6e6 10.0 0.5}
+        set result [trim::search $response $fnominal 0 63 32 1.03]
+        set best [nearest_code $response $fnominal 0 63]
+        if {[dict get $result code] != $best} {
+            lappend misses "$fnominal: code [dict get $result code] not $best"
+        }
+    }
+    set misses
+} -result {}
+
+test start-1.5 {bent top: three evaluations} -body {
+    set ::calls {}
+    set result [trim::search {counted from_bent} 1e6 0 63 32 1.03]
+    list [dict get $result code] [llength $::calls]
+} -result {29 3}
+
+test start-1.6 {flat top above nominal: nearest code on the rising part} -body {
+    set misses {}
+    foreach fnominal {0.76e6 0.9e6 1.0e6 1.2e6 1.3e6 1.385e6 1.3875e6 1.3879e6} {
+        set found [dict get [trim::search [list from_table $flat_top] $fnominal 0 63 32 1.03] code]
+        set best  [nearest_code [list from_table $flat_top] $fnominal 0 63]
+        if {$found != $best} { lappend misses "$fnominal: $found not $best" }
+    }
+    set misses
+} -result {}
+
+test start-2.1 {nominal below the range} -body {
+    set result [trim::search $dac 0.5e6 0 63 32 1.03]
+    list [dict get $result code] [dict get $result clipped]
+} -result {0 1}
+
+test start-2.2 {nominal above the range} -body {
+    set result [trim::search $dac 10e6 0 63 32 1.03]
+    list [dict get $result code] [dict get $result clipped]
+} -result {63 1}
+
+test start-2.3 {nominal exactly at the lowest code} -body {
+    set result [trim::search $dac 0.8e6 0 63 32 1.03]
+    list [dict get $result code] [dict get $result clipped]
+} -result {0 0}
+
+test start-2.4 {flat top below nominal: top code, clipped} -body {
+    set result [trim::search [list from_table $flat_top] 2e6 0 63 32 1.03]
+    list [dict get $result code] [dict get $result clipped] [dict exists $result flat]
+} -result {63 1 0}
+
+test start-2.5 {flat top below nominal, started below the top} -body {
+    set ::calls {}
+    set result [trim::search [list counted [list from_table $flat_top]] 2e6 0 63 10 1.03]
+    list [dict get $result code] [dict get $result clipped] $::calls
+} -result {63 1 {10 33 59 63}}
+
+test start-3.1 {response flat over the whole range: three evaluations} -body {
+    set ::calls {}
+    set result [trim::search {counted {linear 0.36e6 0}} 1e6 0 63 32 1.03]
+    list [dict get $result code] [dict get $result flat] [dict get $result evaluations] $::calls
+} -result {63 1 3 {32 63 0}}
+
+test start-3.2 {cutoff falling with the code} -body {
+    trim::search {geometric 5e6 0.97} 1e6 0 63 32 1.03
+} -returnCodes error -match glob -result {*does not rise with the code*}
+
+test start-3.3 {start outside the range} -body {
+    trim::search $dac 1e6 0 63 64 1.03
+} -returnCodes error -match glob -result {*start code '64'*}
+
+test start-3.4 {step that is not a rise} -body {
+    trim::search $dac 1e6 0 63 32 0.97
+} -returnCodes error -match glob -result {*step '0.97'*}
+
+# ============================================================================
 # trim::crossing
 # ============================================================================
 
