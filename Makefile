@@ -283,7 +283,7 @@ supply-ripple: all layout
 	mkdir -p build/supply_ripple
 	git rev-parse --short HEAD > build/supply_ripple/commit.txt
 	status=0; \
-	for case in tt:0:29 tt:1:28 ss_cold:0:63 ss_cold:1:63 ff_hot:0:45 ff_hot:1:44; do \
+	for case in tt:0:28 tt:1:28 ss_cold:0:63 ss_cold:1:63 ff_hot:0:45 ff_hot:1:44; do \
 	  set -- $$(echo $$case | tr : ' '); \
 	  for samples in 0 10; do \
 	    signoff sim benches/supply_ripple.toml supply_ripple --corner $$1 \

@@ -105,19 +105,26 @@ Each figure is marked with its source. Extracted means the whole circuit
 in ngspice with the drawn core simulated from its layout extraction
 (capacitance only) and the other blocks from their schematics. Model
 means the real-number SystemVerilog model (section 7). The extracted
-figures come from one run of .ci/run on a clean clone of commit 6c9b802,
+figures come from one run of .ci/run on a clean clone of commit f80bb6b,
 which ran ``signoff run`` on each configuration in signoff/. The model
-figures come from ``make model`` at commit 5b266e2. The corners are tt
-(3.3 V, 27 C), ss_cold (3.0 V, -40 C, worst-case passives) and ff_hot
-(3.6 V, 125 C, best-case passives). Range 0 is 1 MHz and range 1 is
-250 kHz.
+table of section 7 comes from the same run. The curves of sections 4.2,
+4.3 and 5 and the table of section 6 come from ``make model`` at commit
+5b266e2. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
+worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives).
+Range 0 is 1 MHz and range 1 is 250 kHz.
 
 4.2 Filter response after trim
 ------------------------------
 
 The trim routine searches the code by AC sweeps and takes the one nearest
 the nominal cutoff. The cutoff is the last frequency at which the gain is
-1 dB below its value at fc/100. The following figures are extracted.
+1 dB below its value at fc/100. The passband deviation is the largest
+difference between the trimmed response and the prototype ellip(5, 1, 55)
+scaled to the measured cutoff, from 0.01 fc to fc. The range ratio is the
+cutoff error of range 1 at the code that trims range 0, less that of range
+0, so firmware can hold one code for both ranges. The centred zeros are
+judged at tt and ff_hot, where the trim reaches the nominal cutoff. The
+following figures are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -132,47 +139,79 @@ the nominal cutoff. The cutoff is the last frequency at which the gain is
      - ss_cold 1
    * - Cutoff error (%)
      - -4 to 4
-     - 0.87
-     - -0.76
-     - 0.05
      - -0.88
-     - -62.4 (missed)
+     - -0.64
+     - 0.54
+     - -0.88
+     - -62.0 (missed)
      - -62.6 (missed)
    * - Passband ripple to 0.9 fc (dB)
      - 1.5 max
-     - 1.09
-     - 1.09
-     - 1.06
-     - 1.03
-     - 1.20
-     - 1.17
+     - 1.04
+     - 1.05
+     - 0.99
+     - 1.08
+     - 1.05
+     - 1.00
    * - Attenuation, 1.55 fc to 10 fc (dB)
      - 40 min
-     - 56.1
+     - 55.6
+     - 54.4
      - 55.2
-     - 55.7
-     - 55.2
-     - 55.5
-     - 55.2
+     - 54.4
+     - 55.0
+     - 54.4
    * - First zero (fc)
      - 1.5731 to 1.6049
+     - 1.5874
+     - 1.5843
+     - 1.6008
+     - 1.5930
      - 1.5783
-     - 1.5804
-     - 1.5860
-     - 1.5872
-     - 1.5694 (missed)
-     - 1.5714 (missed)
+     - 1.5744
    * - Second zero (fc)
      - 2.3631 to 2.4109
-     - 2.3670
-     - 2.3709
-     - 2.3837
-     - 2.3821
-     - 2.3455 (missed)
-     - 2.3554 (missed)
+     - 2.3846
+     - 2.3827
+     - 2.4100
+     - 2.3965
+     - 2.3620 (missed)
+     - 2.3657
+   * - First zero, centred (fc)
+     - 1.5842 to 1.5938
+     - 1.5874
+     - 1.5843
+     - 1.6008 (missed)
+     - 1.5930
+     - not judged
+     - not judged
+   * - Second zero, centred (fc)
+     - 2.3798 to 2.3942
+     - 2.3846
+     - 2.3827
+     - 2.4100 (missed)
+     - 2.3965 (missed)
+     - not judged
+     - not judged
+   * - Passband deviation from the prototype, 0.01 fc to fc (dB)
+     - 0.3 max
+     - 0.06
+     - 0.23
+     - 0.12
+     - 0.40 (missed)
+     - 0.10
+     - 0.02
+   * - Range ratio (%)
+     - -0.5 to 0.5
+     - 0.23
+     - not judged
+     - 1.81 (missed)
+     - not judged
+     - -0.57 (missed)
+     - not judged
    * - Trim code found
      -
-     - 29
+     - 28
      - 28
      - 45
      - 44
@@ -186,6 +225,15 @@ the nominal cutoff (section 5). The curves are the transistor sweeps of
 (``make plots``).
 
 .. image:: response.png
+
+The passband of the extracted circuit is drawn below against the
+prototype, from 0.01 fc to 1.1 fc of the measured cutoff, in both ranges
+at the three corners. The curves are the final sweeps of the trim runs of
+section 4.1, drawn by scripts/plot_passband.py (``make passband``). Range
+1 at ff_hot sags 0.40 dB below the prototype near fc, which misses the
+passband deviation row (section 9).
+
+.. image:: passband.png
 
 4.3 Rejection and distortion
 ----------------------------
@@ -207,20 +255,20 @@ differential output and fc/5. The following figures are extracted.
      - ss_cold 1
    * - Ripple rejection, 2 fc against fc/5 (dB)
      - 40 min
-     - 57.8
-     - 57.6
-     - 57.6
-     - 57.4
+     - 57.9
+     - 56.6
      - 56.5
-     - 55.4
+     - 56.4
+     - 55.6
+     - 54.7
    * - THD (dBc)
      - -40 max
-     - -48.3
-     - -48.1
-     - -48.9
-     - -50.7
-     - -35.0 (missed)
-     - -35.1 (missed)
+     - -47.7
+     - -48.2
+     - -45.3
+     - -50.9
+     - -34.2 (missed)
+     - -34.5 (missed)
 
 The attenuation below DC from 0.1 fc to 10 fc in range 0 is drawn below,
 the extracted circuit in full lines and the model in dotted lines, with
@@ -243,24 +291,22 @@ The following figures are extracted, at tt.
      - Conditions
    * - Output offset sigma (mV)
      - 8 max
-     - 5.59
+     - 6.43
      - 30 fixed-seed mismatch samples, operating point
    * - Output noise, 1 kHz to 2 fc (uVrms)
      - 300 max
-     - 162 and 91.2
+     - 158 and 89.2
      - range 0 and range 1, from .noise
    * - Supply current (mA)
      - 2.0 max
      - 0.629
-     - both ranges, from a transient
+     - both ranges, from the operating point
 
 4.5 Stability and start-up
 --------------------------
 
-The following figures are extracted, the least of the three corners. They
-come from ``signoff sim signoff/volgmlp.toml stab --at range=0`` and
-``signoff sim signoff/volgmlp.toml startup --at range=0,1`` at each corner,
-at commit 305b231.
+The following figures are extracted, the least of the three corners, from
+the run of section 4.1.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +353,8 @@ core has not latched there, and the cutoff row covers that state
 4.6 Further rows
 ----------------
 
-The rows of the project's own configurations are given below. All are
-extracted.
+The rows of the project's own configurations and the rows held over the
+mismatch samples are given below. All are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -319,35 +365,59 @@ extracted.
      - Conditions
    * - Cutoff error, code held from 3.0 to 3.6 V (%)
      - -4 to 4
-     - -1.66 and -2.62
+     - -1.19 and -2.61
      - ff_hot, range 0 and 1
    * - Cutoff error, ten mismatch samples (%)
      - -4 to 4
-     - -1.07 to 1.26
+     - -1.08 to 1.16
      - tt, both ranges
+   * - Passband ripple, ten mismatch samples (dB)
+     - 1.5 max
+     - 1.21 at most
+     - tt, both ranges
+   * - Attenuation, ten mismatch samples (dB)
+     - 40 min
+     - 54.0 at least
+     - tt, both ranges
+   * - First zero, ten mismatch samples (fc)
+     - 1.5731 to 1.6049
+     - 1.5551 to 1.6102, 7 of 20 outside (missed)
+     - tt, both ranges
+   * - Second zero, ten mismatch samples (fc)
+     - 2.3631 to 2.4109
+     - 2.3420 to 2.4364, 8 of 20 outside (missed)
+     - tt, both ranges
+   * - Range ratio, ten mismatch samples (%)
+     - -0.5 to 0.5
+     - -0.11 to 0.48
+     - tt, at range 0's code
    * - Cutoff error, input common mode 20 mV off AGND (%)
      - -4 to 4
-     - -0.76 to 0.88
+     - -0.88 to -0.64
      - tt, both ranges
    * - Rejection, input common mode 20 mV off AGND (dB)
      - 40 min
-     - 57.6 at least
+     - 56.6 at least
      - tt, both ranges
    * - THD at -40 C (dBc)
      - -40 max
-     - -44.2 and -42.1
+     - -43.8 and -41.7
      - tt and ff at 3.3 and 3.6 V, worst range
-   * - Cutoff error at ss, 3.6 V, 125 C (%)
+   * - Cutoff error at 125 C (%)
      - -4 to 4
-     - -0.09 and -0.05
-     - range 0 and 1
+     - 0.02 to 0.61
+     - tt at 3.3 V and ss at 3.6 V, both ranges
    * - Cutoff error at tt, 3.0 V, -40 C (%)
      - -4 to 4
-     - -23.0 and -22.4 (missed)
+     - -22.3 and -22.3 (missed)
      - range 0 and 1
+   * - Cutoff error with the well junctions (%)
+     - -4 to 4
+     - -1.37 to 0.05
+     - tt and ff_hot, both ranges
    * - Attenuation of the drawn core alone (dB)
      - 40 min
-     - 55.1 at least
+     - 54.4 at least
      - three corners, both ranges
 
 4.7 Supply ripple
@@ -519,11 +589,12 @@ every code. At each code it checks the settled DC gain within 0.01% of
 full scale, finds the cutoff by tones, and checks that the cutoff does not
 fall as the code rises. It checks the 4:1 ratio of the ranges within 3% at
 every code and stops on a NaN output. The following figures are model
-against extracted, at the code that the model picks. At ss_cold the VG
-lines sit on their rails at every code, so every code gives the same
-cutoff there, and the code shown is one of that span. The model bench
-prints the span as the codes whose model cutoff lies within 0.1% of the
-chosen code's.
+against extracted, at the code that the model picks, from the run of
+section 4.1. The model bench also prints the span of codes whose model
+cutoff lies within 0.1% of the chosen code's. At ss_cold the VG lines sit
+on their rails at every code, so that span is every code from 0 to 63,
+every code gives the same cutoff there, and the code shown is one of the
+span.
 
 .. list-table::
    :header-rows: 1
@@ -542,32 +613,40 @@ chosen code's.
      - 28
      - 45
      - 44
-     - 22
-     - 12
+     - 38
+     - 36
+   * - Codes within 0.1% of that cutoff
+     -
+     - 29
+     - 28
+     - 45
+     - 44
+     - 0 to 63
+     - 0 to 63
    * - Model cutoff (kHz)
      -
-     - 1000.9
-     - 247.6
-     - 990.8
-     - 247.2
-     - 373.8
-     - 93.1
+     - 1008.3
+     - 247.5
+     - 995.4
+     - 246.3
+     - 377.1
+     - 93.2
    * - Extracted cutoff (kHz)
      -
-     - 1008.5
-     - 248.1
-     - 1000.3
+     - 1017.5
+     - 248.4
+     - 1005.2
      - 247.7
-     - 376.1
-     - 93.4
+     - 380.0
+     - 93.6
    * - Cutoff match (%)
      - 3 max
-     - 0.75
-     - 0.19
-     - 0.95
-     - 0.20
-     - 0.59
-     - 0.30
+     - 0.91
+     - 0.37
+     - 0.97
+     - 0.57
+     - 0.76
+     - 0.37
    * - Bench failures
      - 0
      - 0
@@ -599,11 +678,20 @@ are not drawn.
 =============
 
 At ss, 3.0 V and -40 C the VG lines reach their rails at every code, so
-the cutoff stays 62% low and the THD and zero rows are missed. The core
-still starts up there (section 4.5).
-Four sg13_hv thresholds and the overdrive that linearity needs do not fit
-a 3.0 V supply at the slow process (volgmlp architecture, section 5). The
-lowest supply per process and temperature is given in section 3.
+the cutoff stays 62% low and the THD rows and the second zero in range 0
+are missed. The core still starts up there (section 4.5). Four sg13_hv
+thresholds and the overdrive that linearity needs do not fit a 3.0 V
+supply at the slow process (volgmlp architecture, section 5). The lowest
+supply per process and temperature is given in section 3.
+
+At ff_hot the zeros rise above their centred windows, by 0.4% for the
+first zero in range 0 and by 0.7% and 0.1% for the second. Range 1 at
+ff_hot sags 0.40 dB below the prototype near fc, against 0.3 dB. The
+range ratio is 1.81% at ff_hot and -0.57% at ss_cold, against 0.5%, so
+one code for both ranges holds at tt and in the mismatch samples only.
+In the ten mismatch samples at tt, 7 of 20 first zeros and 8 of 20 second
+zeros fall outside their windows. These rows stand in signoff/pending
+with their attempt records.
 
 The noise figures come from .noise, since ngspice has no periodic noise
 analysis and its devices are silent in transient.

@@ -29,7 +29,10 @@ class RunError(Exception):
 # ----------------------------------------------------------------------------
 def final_sweep(runs, corner, range_index):
     trim = Path(runs) / "spec" / "trim"
-    names = [f"{corner}_cm_offset_0.0_range_{range_index}.0", f"{corner}_range_{range_index}.0"]
+    # signoff run names a folder by the row's own conditions, signoff sim by
+    # those given on its command line
+    names = [f"{corner}_range_{range_index}", f"{corner}_cm_offset_0.0_range_{range_index}.0",
+             f"{corner}_range_{range_index}.0"]
     folders = [trim / name for name in names if (trim / name).is_dir()]
     if len(folders) != 1:
         raise RunError(f"{trim} holds {len(folders)} runs of {corner}, range {range_index}, not one")
@@ -92,8 +95,8 @@ def main(runs, output):
         axis.set_xlim(*SPAN)
         axis.set_ylim(-2.5, 1.0)
         axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=7, loc="lower left")
     axes[0].set_ylabel("gain relative to DC (dB)")
-    axes[1].legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 

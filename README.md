@@ -30,66 +30,80 @@ temperature range is -40 to 125 C.
 ## 2 Results
 
 The figures below come from one run of .ci/run on a clean clone of
-commit 6c9b802, which ran `signoff run` on each configuration in
-signoff/ in 31 minutes on 8 cores. Every whole-circuit row ran on the
-extracted core, marked extracted below. The leaf cells around the core
-are simulated from their schematics, which is why signoff's own tables
-say "on the schematic". Each command bench prints
-`note: volgmlp_core is simulated from its layout extraction, 1094 wiring
-capacitors` and `core_wiring_pf = 7.299`, which shows that it simulates
-the extraction. Range 0 is 1 MHz and range 1 is 250 kHz.
+commit f80bb6b, which ran `signoff run` on each configuration in
+signoff/. Every whole-circuit row ran on the extracted core, marked
+extracted below. The leaf cells around the core are simulated from their
+schematics, which is why signoff's own tables say "on the schematic".
+Each command bench prints `note: volgmlp_core is simulated from its
+layout extraction, 1094 wiring capacitors` and `core_wiring_pf = 7.405`,
+which shows that it simulates the extraction. Range 0 is 1 MHz and range
+1 is 250 kHz.
 
 The rows of signoff/volgmlp.toml at the three locked corners are given
-first, with the bench of each row in its first column.
+first, with the bench of each row in its first column. The centred-zero
+rows are judged at tt and ff_hot only, and the range ratio in range 0
+only, since it compares range 1 with range 0 at range 0's code.
 
 | Row (bench), extracted | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
 |---|---|---|---|---|---|---|---|
-| Cutoff error after trim, % (trim) | -4 to 4 | 0.87 | -0.76 | 0.05 | -0.88 | -62.4 | -62.6 |
-| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.09 | 1.09 | 1.06 | 1.03 | 1.20 | 1.17 |
-| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 56.1 | 55.2 | 55.7 | 55.2 | 55.5 | 55.2 |
-| First zero, fc (trim) | 1.5731 to 1.6049 | 1.5783 | 1.5804 | 1.5860 | 1.5872 | 1.5694 | 1.5714 |
-| Second zero, fc (trim) | 2.3631 to 2.4109 | 2.3670 | 2.3709 | 2.3837 | 2.3821 | 2.3455 | 2.3554 |
-| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -48.3 | -48.1 | -48.9 | -50.7 | -35.0 | -35.1 |
-| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 57.8 | 57.6 | 57.6 | 57.4 | 56.5 | 55.4 |
-| Start-up settling, us (startup) | 200 max | 11.2 | 11.6 | 10.8 | 11.9 | not settled | not settled |
-| Trim code found (trim) | | 29 | 28 | 45 | 44 | 63 | 63 |
+| Cutoff error after trim, % (trim) | -4 to 4 | -0.88 | -0.64 | 0.54 | -0.88 | -62.0 | -62.6 |
+| Passband ripple to 0.9 fc, dB (trim) | 1.5 max | 1.04 | 1.05 | 0.99 | 1.08 | 1.05 | 1.00 |
+| Attenuation 1.55 fc to 10 fc, dB (trim) | 40 min | 55.6 | 54.4 | 55.2 | 54.4 | 55.0 | 54.4 |
+| First zero, fc (trim) | 1.5731 to 1.6049 | 1.5874 | 1.5843 | 1.6008 | 1.5930 | 1.5783 | 1.5744 |
+| Second zero, fc (trim) | 2.3631 to 2.4109 | 2.3846 | 2.3827 | 2.4100 | 2.3965 | 2.3620 | 2.3657 |
+| First zero centred, fc (trim) | 1.5842 to 1.5938 | 1.5874 | 1.5843 | 1.6008 | 1.5930 | | |
+| Second zero centred, fc (trim) | 2.3798 to 2.3942 | 2.3846 | 2.3827 | 2.4100 | 2.3965 | | |
+| Passband deviation from the prototype, 0.01 fc to fc, dB (trim) | 0.3 max | 0.06 | 0.23 | 0.12 | 0.40 | 0.10 | 0.02 |
+| Range ratio, range 1 against range 0 at range 0's code, % (trim) | -0.5 to 0.5 | 0.23 | | 1.81 | | -0.57 | |
+| THD at 0.4 Vpp out, fc/5, dBc (thd) | -40 max | -47.7 | -48.2 | -45.3 | -50.9 | -34.2 | -34.5 |
+| Ripple rejection, 2 fc against fc/5, dB (reject) | 40 min | 57.9 | 56.6 | 56.5 | 56.4 | 55.6 | 54.7 |
+| Start-up settling, us (startup) | 200 max | 11.2 | 11.6 | 10.8 | 11.9 | 11.2 | 13.6 |
+| Trim code found (trim) | | 28 | 28 | 45 | 44 | 63 | 63 |
 
-The slow corner misses the cutoff, THD, zero and start-up rows because
-the VG lines reach their rails at every code. These rows stand in
-signoff/pending with the three attempt records. The density of the final
-sweep moves no figure by more than 0.0002 dB or 0.004% when it doubles.
+The slow corner misses the cutoff and THD rows, and the second zero in
+range 0, because the VG lines reach their rails at every code. The
+cutoff and THD rows carry the three attempt records as out of reach in
+the lock. At ff_hot the zeros sit above their centred windows in range 0,
+and the second zero in range 1. The passband deviation misses at ff_hot
+in range 1, and the range ratio at ff_hot and ss_cold. All of these
+stand in signoff/pending with their attempt records. The density of the
+final sweep moves no figure by more than 0.0043 dB or 0.066% when it
+doubles, against 0.1 dB and 0.1%.
 
 Rows judged at one corner, without a range or in another configuration
 are given next. All are extracted.
 
 | Row (bench) | Limit | Figure | Where |
 |---|---|---|---|
-| Output noise, 1 kHz to 2 fc, uVrms (noise, .noise) | 300 max | 162 and 91.2 | tt, range 0 and 1 |
-| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 5.59 | tt |
+| Output noise, 1 kHz to 2 fc, uVrms (noise, .noise) | 300 max | 158 and 89.2 | tt, range 0 and 1 |
+| Output offset sigma, mV (offset, 30 fixed-seed samples) | 8 max | 6.43 | tt |
 | Supply current, mA (idd) | 2.0 max | 0.629 | tt, both ranges |
 | Phase margin, VGP buffer, deg (stab) | 45 min | 70.0 | ff_hot, least of three corners |
-| Phase margin, VGN buffer, deg (stab) | 45 min | 66.6 | ff_hot, least of three corners |
+| Phase margin, VGN buffer, deg (stab) | 45 min | 66.7 | ff_hot, least of three corners |
 | Phase margin, AGND follower, deg (stab) | 45 min | 67.7 | ff_hot, least of three corners |
 | Phase margin, output buffer, deg (stab) | 45 min | 70.7 | ff_hot, least of three corners |
-| Phase margin, common-mode loops, deg (stab) | 45 min | 84.6 | ss_cold, least of five loops and three corners |
-| DC gain margin, common-mode loops, dB (stab) | 6 min | 14.4 | ff_hot, least of five loops and three corners |
-| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | -1.66 and -2.62 | ff_hot, range 0 and 1 |
-| Cutoff error in ten mismatch samples, % (trim) | -4 to 4 | -1.07 to 1.26 | tt, both ranges |
-| Ripple in ten mismatch samples, dB (trim) | 1.5 max | 1.20 at most | tt, both ranges |
-| Attenuation in ten mismatch samples, dB (trim) | 40 min | 54.9 at least | tt, both ranges |
-| Cutoff error, input common mode 20 mV off AGND, % (trim) | -4 to 4 | -0.76 to 0.88 | tt, both ranges |
-| Rejection, input common mode 20 mV off AGND, dB (reject) | 40 min | 57.6 at least | tt, both ranges |
-| THD at -40 C, dBc (thd, signoff/volgmlp_cold.toml) | -40 max | -44.2 and -42.1 | tt and ff at -40 C, worst range |
-| Cutoff error at ss, 3.6 V, 125 C, % (trim, signoff/volgmlp_hot.toml) | -4 to 4 | -0.09 and -0.05 | range 0 and 1 |
-| Attenuation at ss, 3.6 V, 125 C, dB (trim, signoff/volgmlp_hot.toml) | 40 min | 56.3 and 55.2 | range 0 and 1 |
-| Cutoff error at tt, 3.0 V, -40 C, % (trim, signoff/volgmlp_low.toml) | -4 to 4 | -23.0 and -22.4 | range 0 and 1, missed |
-| THD at tt, 3.0 V, -40 C, dBc (thd, signoff/volgmlp_low.toml) | -40 max | -37.4 and -37.9 | range 0 and 1, missed |
-| Cutoff error with the well junctions, % (trim, signoff/volgmlp_wells.toml) | -4 to 4 | -1.21 to -0.22 | tt and ff_hot, both ranges |
-| Attenuation with the well junctions, dB (trim, signoff/volgmlp_wells.toml) | 40 min | 55.2 at least | tt and ff_hot, both ranges |
+| Phase margin, common-mode loops, deg (stab) | 45 min | 84.4 | ss_cold, least of five loops and three corners |
+| DC gain margin, common-mode loops with T(0) < 0, dB (stab) | 6 min | 17.7 | ff_hot, least of three loops and three corners |
+| Cutoff error with the code held from 3.0 to 3.6 V, % (supply) | -4 to 4 | -1.19 and -2.61 | ff_hot, range 0 and 1 |
+| Cutoff error in ten mismatch samples, % (trim) | -4 to 4 | -1.08 to 1.16 | tt, both ranges |
+| Ripple in ten mismatch samples, dB (trim) | 1.5 max | 1.21 at most | tt, both ranges |
+| Attenuation in ten mismatch samples, dB (trim) | 40 min | 54.0 at least | tt, both ranges |
+| First zero in ten mismatch samples, fc (trim) | 1.5731 to 1.6049 | 1.5551 to 1.6102, 7 of 20 outside | tt, both ranges, missed |
+| Second zero in ten mismatch samples, fc (trim) | 2.3631 to 2.4109 | 2.3420 to 2.4364, 8 of 20 outside | tt, both ranges, missed |
+| Range ratio in ten mismatch samples, % (trim) | -0.5 to 0.5 | -0.11 to 0.48 | tt, range 0's code |
+| Cutoff error, input common mode 20 mV off AGND, % (trim) | -4 to 4 | -0.88 to -0.64 | tt, both ranges |
+| Rejection, input common mode 20 mV off AGND, dB (reject) | 40 min | 56.6 at least | tt, both ranges |
+| THD at -40 C, dBc (thd, signoff/volgmlp_cold.toml) | -40 max | -43.8 and -41.7 | tt and ff at -40 C, worst range |
+| Cutoff error at 125 C, % (trim, signoff/volgmlp_hot.toml) | -4 to 4 | 0.02 to 0.61 | tt at 3.3 V and ss at 3.6 V, both ranges |
+| Attenuation at 125 C, dB (trim, signoff/volgmlp_hot.toml) | 40 min | 54.4 at least | tt at 3.3 V and ss at 3.6 V, both ranges |
+| Cutoff error at tt, 3.0 V, -40 C, % (trim, signoff/volgmlp_low.toml) | -4 to 4 | -22.3 and -22.3 | range 0 and 1, missed |
+| THD at tt, 3.0 V, -40 C, dBc (thd, signoff/volgmlp_low.toml) | -40 max | -37.5 and -37.9 | range 0 and 1, missed |
+| Cutoff error with the well junctions, % (trim, signoff/volgmlp_wells.toml) | -4 to 4 | -1.37 to 0.05 | tt and ff_hot, both ranges |
+| Attenuation with the well junctions, dB (trim, signoff/volgmlp_wells.toml) | 40 min | 52.2 at least | tt and ff_hot, both ranges |
 
 The drawn core alone is judged by signoff/volgmlp_core.toml. It has no
 DRC error and matches its schematic in LVS, and the core bench reads an
-attenuation of 55.1 dB at least (55.35 and 55.12 dB at tt) at the three
+attenuation of 54.4 dB at least (54.96 and 54.43 dB at tt) at the three
 locked corners in both ranges, against 40 dB. `make layout` gives the
 core as 1251.6 um by 602.8 um (754,464 um2), with 168,334 um2 of MIM
 including its dummy plates. That is 96.3% of 174,800 um2, the kit's
@@ -99,16 +113,34 @@ for everything else on the die, or waives MIM.gR. The picture is
 doc/volgmlp_core.png, drawn by
 layout/volgmlp_core_png.rb.
 
-The rows of the behavioural model come from `make model` at commit
-5b266e2, which runs the model bench of signoff/volgmlp.toml at the three
-locked corners. Each compares the model's cutoff with the extracted
-circuit's at the code that the model picks for the nominal cutoff.
+The rows of the behavioural model come from the same run, whose model
+bench runs at the three locked corners. Each compares the model's
+cutoff with the extracted circuit's at the code that the model picks for
+the nominal cutoff. At ss_cold every code gives the same cutoff within
+0.1%, so the code shown there is one of the whole span 0 to 63.
 
 | Row (bench), model against extracted | Limit | tt 0 | tt 1 | ff_hot 0 | ff_hot 1 | ss_cold 0 | ss_cold 1 |
 |---|---|---|---|---|---|---|---|
-| Cutoff match, % (model) | 3 max | 0.75 | 0.19 | 0.95 | 0.20 | 0.59 | 0.30 |
+| Cutoff match, % (model) | 3 max | 0.91 | 0.37 | 0.97 | 0.57 | 0.76 | 0.37 |
 | Bench failures (model) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Code the model picks (model) | | 29 | 28 | 45 | 44 | 22 | 12 |
+| Code the model picks (model) | | 29 | 28 | 45 | 44 | 38 | 36 |
+
+### 2.1 CI budget
+
+The same run took 18 min 56 s on 8 cores and 95.1 CPU-minutes, user and
+system time of every process that it ran, against 25 minutes and 120
+CPU-minutes. The following table gives the CPU time and run time of each
+`signoff run`, as .ci/run printed them. The rest of the CPU time went to
+the tests, the layout, the kit-rule script and the extraction.
+
+| Configuration | CPU time, s | Run time, s |
+|---|---|---|
+| signoff/volgmlp.toml | 4592 | 669 |
+| signoff/volgmlp_cold.toml | 214 | 67 |
+| signoff/volgmlp_core.toml | 190 | 57 |
+| signoff/volgmlp_hot.toml | 156 | 54 |
+| signoff/volgmlp_low.toml | 239 | 79 |
+| signoff/volgmlp_wells.toml | 140 | 41 |
 
 The datasheet, volgmlp datasheet (doc/datasheet.rst), holds every row
 with its mark and run, the curves of the response, the rejection and the
