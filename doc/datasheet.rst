@@ -415,6 +415,10 @@ mismatch samples are given below. All are extracted.
      - -4 to 4
      - -1.37 to 0.05
      - tt and ff_hot, both ranges
+   * - Attenuation with the well junctions (dB)
+     - 40 min
+     - 52.2 at least
+     - tt and ff_hot, both ranges
    * - Attenuation of the drawn core alone (dB)
      - 40 min
      - 54.4 at least
@@ -432,7 +436,7 @@ drivers sit on VDD, while the inputs and their common mode stay quiet.
 Each case runs at the code that the trim bench finds there (section 4.2),
 without a trim search. Mismatch takes 10 fixed-seed samples per case.
 
-The figures come from ``make supply-ripple`` at commit b554985, which runs
+The figures come from ``make supply-ripple`` at commit d635df7, which runs
 the supply_ripple bench of benches/supply_ripple.toml at tt, ss_cold and
 ff_hot in both ranges, once without mismatch and once over the samples.
 The specification sets no limit for supply ripple, so these figures are
@@ -449,60 +453,61 @@ not judged. The following table gives them.
      - ss_cold 0
      - ss_cold 1
    * - Code
-     - 29
+     - 28
      - 28
      - 45
      - 44
      - 63
      - 63
    * - Differential rejection, least of 10 samples (dB)
-     - 47.1
-     - 56.5
-     - 45.4
-     - 60.1
-     - 51.4
-     - 51.1
-   * - Differential rejection, median of 10 samples (dB)
-     - 50.1
-     - 60.9
-     - 48.9
-     - 63.1
+     - 49.6
+     - 60.7
+     - 47.5
+     - 64.4
+     - 54.4
      - 55.1
-     - 58.8
+   * - Differential rejection, median of 10 samples (dB)
+     - 56.2
+     - 65.3
+     - 55.3
+     - 67.9
+     - 60.1
+     - 59.3
    * - Differential rejection without mismatch (dB)
-     - 81.6
-     - 99.0
-     - 79.6
-     - 100.2
-     - 88.0
-     - 98.5
+     - 81.5
+     - 98.8
+     - 79.4
+     - 100.0
+     - 87.8
+     - 98.4
    * - Common-mode rejection, least of 10 samples (dB)
-     - 6.8
+     - 6.9
      - 12.6
      - 5.7
      - 14.8
-     - 14.0
-     - 12.8
+     - 13.9
+     - 12.7
    * - Common-mode rejection without mismatch (dB)
      - 7.5
-     - 13.4
+     - 13.3
      - 5.9
      - 15.2
      - 14.0
-     - 12.8
+     - 12.7
    * - AGND rejection without mismatch (dB)
-     - 12.3
+     - 12.6
      - 6.5
      - 13.2
      - 6.5
      - 12.0
      - 6.4
 
-The differential output rejects the tone by 45.4 dB or more in every
-sample. Without mismatch it rejects it by 79.6 dB or more, so mismatch
+The differential output rejects the tone by 47.5 dB or more in every
+sample. Without mismatch it rejects it by 79.4 dB or more, so mismatch
 sets the differential figure. The output common mode follows AGND, which
-is VDD/2 by design, and so carries the tone 5.7 to 15.6 dB down. A telemetry ADC that
-samples the outputs differentially sees the differential figure.
+is VDD/2 by design, and so carries the tone only 5.9 to 15.2 dB down
+without mismatch. A telemetry ADC that samples the outputs
+differentially sees the differential figure.
 
 5 Trim
 ======
@@ -697,10 +702,13 @@ The noise figures come from .noise, since ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 The well junctions of the isolated p-wells are not in the extracted
-netlist that signoff simulates. A run with one isolbox per drawn well
-(``make core-wells``) moves the core's attenuation by less than 0.1 dB.
+netlist that signoff simulates. A run of the core bench with one isolbox
+per drawn well (``make core-wells`` at commit f80bb6b) lowers the core's
+attenuation by 1.71 dB at ff_hot in range 0, to 53.41 dB, and moves it by
+0.28 dB at most elsewhere. The whole circuit with the junctions keeps
+52.2 dB at least (section 4.6).
 
 The supply ripple figures of section 4.7 are not judged, because the
 specification sets no limit for them. The output common mode carries a
-ripple tone on VDD only 5.7 to 15.6 dB down, since it follows AGND at
-VDD/2.
+ripple tone on VDD only 5.9 to 15.2 dB down without mismatch, since it
+follows AGND at VDD/2.

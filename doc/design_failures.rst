@@ -359,3 +359,17 @@ their slot), Magic left the previous GDS in place and the layout rule's
 size test passed it. The LVS netlist was new, so the core was simulated
 from an extraction that no longer matched the schematic. The rule now
 removes the GDS before Magic runs (commit 0691281).
+
+21 Operating points rerun under the default solver
+==================================================
+
+The run of .ci/run at commit 2b1862a took 123.8 CPU-minutes against 120.
+Every operating point of the whole circuit takes 700 to 1,600 Newton
+iterations of dynamic gmin stepping, and under KLU at its default pivot
+threshold of 1e-3 about one in three failed on the DAC trees' floating
+nodes and ran again under the default solver. The AC sessions now set a
+pivot threshold of 0.01, under which no operating point of the trim runs
+failed (commit bb49647), and the trim search starts from the middle code
+and the DAC's 3% step, which takes three or four sweeps where the search
+from the ends took six (commit f80bb6b). The whole run took 95.1
+CPU-minutes at f80bb6b, with every figure as before to the fourth digit.

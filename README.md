@@ -186,6 +186,17 @@ circuit:
 
     make main
 
+It builds the netlists, the model bench and the drawn core, then runs the
+trim and rejection benches at tt in both ranges, without mismatch samples
+or input common-mode offsets. Each build step prints its command, each of
+the four runs prints a line with its figures as it ends (for example
+`trim tt range=0: core_wiring_pf=7.405, code=28, fc_err_pct=-0.878, ...`
+and `reject tt range=0: core_wiring_pf=7.405, code=28, rejection_db=57.853`),
+and the job ends with one line per row (cutoff, ripple, attenuation and
+rejection) and a line saying that it is not a sign-off. On a clean clone of commit d635df7 with an
+empty HOME it took 2 min 24 s on 8 cores (4 min 43 s of user time) and
+5 min 11 s on one core (`taskset -c 0 make main`).
+
 The tests, the test command that CI runs (unit tests of the scripts, then
 `signoff run` on each configuration in signoff/, whole):
 
