@@ -372,4 +372,6 @@ pivot threshold of 0.01, under which no operating point of the trim runs
 failed (commit bb49647), and the trim search starts from the middle code
 and the DAC's 3% step, which takes three or four sweeps where the search
 from the ends took six (commit f80bb6b). The whole run took 95.1
-CPU-minutes at f80bb6b, with every figure as before to the fourth digit.
+CPU-minutes at f80bb6b. Its 281 figures equal those of the run at
+bb49647 to the fourth digit, read from the values.csv of each
+configuration.
