@@ -133,6 +133,12 @@ CPU-minutes. The following table gives the CPU time and run time of each
 `signoff run`, as .ci/run printed them. The rest of the CPU time went to
 the tests, the layout, the kit-rule script and the extraction.
 
+A later run of .ci/run on a clean clone of commit 06a0685, which differs
+from f80bb6b in documents, the text of signoff/pending, the supply ripple
+cases and the passband plot script, gave the same 281 figures in 17 min
+11 s and 80.2 CPU-minutes. The CPU time of a whole run thus moved by 15%
+between two runs of nearly the same tree on the same machine.
+
 | Configuration | CPU time, s | Run time, s |
 |---|---|---|
 | signoff/volgmlp.toml | 4592 | 669 |
