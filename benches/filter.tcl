@@ -97,9 +97,9 @@ proc whole_sweep {code sweep_range density} {
 
 # The search sweeps the whole span at its first two codes, which gives the
 # DC gain there. Other codes sweep only from fc/6 to 3 fc, against the DC
-# gain interpolated between those two by code. Across the codes the DC gain moves
-# by less than 0.1 dB, and 0.01 dB of reference error moves the cutoff by
-# about 0.01%. A window without the cutoff falls back to the whole span.
+# gain interpolated between those two by code. Across the codes the DC
+# gain moves by less than 0.1 dB, and 0.01 dB of reference error moves the
+# cutoff by about 0.01%. A window without the cutoff falls back to the whole span.
 set searched [dict create]
 set dc_gain  [dict create]
 
