@@ -168,8 +168,8 @@ model: all layout
 	    --out build/model/$$corner | tee build/model/$$corner.txt || exit 1; \
 	done
 
-# Model trim codes at 3.3 V from -40 to 125 C at ss, tt and ff, each with
-# the transistor cutoff at the model's code
+# Model trim codes from -40 to 125 C at ss, tt and ff, each with the
+# transistor cutoff at the model's code
 TABLE_CORNERS := tt_m40 tt_0 tt_27 tt_85 tt_125 ss_m40 ss_0 ss_27 ss_85 ss_125 \
                  ff_m40 ff_0 ff_27 ff_85 ff_125
 

@@ -54,7 +54,9 @@ of the VDD domain.
      - differential output, each side drives 5 pF through 500 ohm
    * - AGND
      - output
-     - VDD/2, the reference for the sense front end's common mode
+     - VDD/2, the reference for the sense front end's common mode. It
+       drives at most 10 pF and sources or sinks at most 20 uA, so it takes
+       no decoupling capacitor.
    * - IBIAS
      - input
      - 10 uA bias current sunk by the macro
@@ -108,8 +110,8 @@ means the real-number SystemVerilog model (section 7). The extracted
 figures come from one run of .ci/run on a clean clone of commit f80bb6b,
 which ran ``signoff run`` on each configuration in signoff/. The model
 table of section 7 comes from the same run. The curves of sections 4.2,
-4.3 and 5 and the table of section 6 come from ``make model`` at commit
-5b266e2. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
+4.3 and 5 come from ``make model`` at commit 5b266e2, and section 6 names
+the runs of its table. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
 worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives).
 Range 0 is 1 MHz and range 1 is 250 kHz.
 
@@ -525,13 +527,15 @@ cutoff stays at 37% of nominal.
 ===============================
 
 Firmware holds one code per range and temperature. The table below gives
-the code that the model picks for the nominal cutoff at 3.3 V, first for
-range 0 and then for range 1. The cutoff error of the extracted circuit
-at that code follows each code in brackets. The table comes from ``make
+the code for the nominal cutoff, first for range 0 and then for range 1.
+The codes at 3.3 V are the ones that the model picks in ``make
 trim-table`` at commit 5b266e2 with benches/trim_table.toml added, which
-runs the model bench at each process and temperature with the passives
-of the process, and was printed by scripts/trim_table.py. The model's
-cutoff lies within 1.05% of the extracted circuit's in all 30 cases.
+runs the model bench at each process and temperature with the passives of
+the process, and were printed by scripts/trim_table.py. The script also
+prints the extracted circuit's cutoff error at each code. Those errors
+belong to the circuit of that commit and are not given here. The entry
+for ss and -40 C is the code that the trim bench found at 3.4 V in the
+supply sweep (volgmlp operating region, section 2).
 
 .. list-table::
    :header-rows: 1
@@ -543,27 +547,30 @@ cutoff lies within 1.05% of the extracted circuit's in all 30 cases.
      - 85 C
      - 125 C
    * - ss
-     - 29 (-11.6%) and 58 (-11.7%)
-     - 24 (-0.5%) and 24 (-0.5%)
-     - 29 (-0.7%) and 29 (-0.6%)
-     - 39 (-0.6%) and 39 (-0.6%)
-     - 45 (-1.1%) and 45 (-1.1%)
+     - 16 and 16
+     - 24 and 24
+     - 29 and 29
+     - 39 and 39
+     - 45 and 45
    * - tt
-     - 15 (+0.4%) and 14 (-0.8%)
-     - 24 (+1.5%) and 23 (+0.1%)
-     - 29 (+0.8%) and 28 (-0.8%)
-     - 39 (+0.4%) and 39 (+1.4%)
-     - 45 (-0.4%) and 45 (+0.5%)
+     - 15 and 14
+     - 24 and 23
+     - 29 and 28
+     - 39 and 39
+     - 45 and 45
    * - ff
-     - 15 (+1.9%) and 13 (-0.2%)
-     - 23 (+0.1%) and 22 (-0.2%)
-     - 29 (+1.6%) and 28 (+1.2%)
-     - 39 (+0.5%) and 38 (-0.3%)
-     - 46 (+2.5%) and 45 (+1.5%)
+     - 15 and 13
+     - 23 and 22
+     - 29 and 28
+     - 39 and 38
+     - 46 and 45
 
-At ss and -40 C the VG lines reach their rails at every code, so the
-cutoff stays 11.6% low at 3.3 V and any code gives the same cutoff. That
-case needs 3.4 V (section 3).
+The ss, -40 C entry holds from 3.4 V up. Below 3.4 V the VG lines reach
+their rails at every code there, so no code meets the cutoff row (section
+3).
+
+Between the table's temperatures, firmware interpolates the code linearly
+in temperature and rounds it to the nearest code.
 
 7 Behavioural model
 ===================

@@ -350,7 +350,7 @@ The plan's additions for the second release were reviewed by reading and
 hand calculation (P1 to P8). The drawn core, the model and the documents
 were then reviewed by reading, by single-bench runs at one corner, by a
 trial of the README as a new user would make it, and by a clean-clone CI
-run (R1 to R5, N1 to N5, K1 to K6). R1 to R5 here are not those of
+run (R1 to R5, N1 to N5, K1 to K7). R1 to R5 here are not those of
 section 1.
 
 The table gives each finding, its state, the fix, and the row or run that
@@ -462,7 +462,7 @@ marked as open there, with the part that carries them.
      - done
      - Each comment gives the built size and its reason. The datasheet
        calls the offset bench an operating point.
-     - reading of cells/*.sch and the datasheet.
+     - reading of ``cells/*.sch`` and the datasheet.
    * - N1
      - The project's copy of the locked limits differed from the lock.
      - done
@@ -531,3 +531,10 @@ marked as open there, with the part that carries them.
        code's cutoff, and the datasheet says that every code gives the
        same cutoff at ss_cold.
      - model bench; datasheet, section 7.
+   * - K7
+     - The datasheet's ss, -40 C codes missed the cutoff at 3.4 V, its
+       errors were stale, it gave no code between temperatures and no load
+       for AGND.
+     - done
+     - Code 16, errors withdrawn, interpolation and AGND load stated.
+     - datasheet, sections 2 and 6.
