@@ -137,7 +137,10 @@ A later run of .ci/run on a clean clone of commit 06a0685, which differs
 from f80bb6b in documents, the text of signoff/pending, the supply ripple
 cases and the passband plot script, gave the same 281 figures in 17 min
 11 s and 80.2 CPU-minutes. The CPU time of a whole run thus moved by 15%
-between two runs of nearly the same tree on the same machine.
+between two runs of nearly the same tree on the same machine. A run on a
+clean clone of commit cf92657, which changes only documents and the
+supply of one corner of benches/trim_table.toml, took 18 min 38 s and 92.7
+CPU-minutes.
 
 | Configuration | CPU time, s | Run time, s |
 |---|---|---|
