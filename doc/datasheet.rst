@@ -111,9 +111,9 @@ figures come from one run of .ci/run on a clean clone of commit f80bb6b,
 which ran ``signoff run`` on each configuration in signoff/. The model
 table of section 7 comes from the same run. The curves of sections 4.2,
 4.3 and 5 come from ``make model`` at commit 5b266e2, and section 6 names
-the runs of its table. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
-worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives).
-Range 0 is 1 MHz and range 1 is 250 kHz.
+the runs of its table. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case
+passives). Range 0 is 1 MHz and range 1 is 250 kHz.
 
 4.2 Filter response after trim
 ------------------------------
